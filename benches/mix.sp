@@ -1,0 +1,41 @@
+madder mix bench: conversion gain in both ranges, power and operating point
+* -40 dBm at 1.9 GHz from 50 ohm (EMF amplitude sqrt(8 x 50 x P) = 6.32 mV),
+* LO 1.8 GHz, 0.15 V peak a side through 50 ohm a side, common mode 0.95 V;
+* rng through 1 kohm, high range (vdd) then low range (vss); 1 pF on each IF output.
+.include $ROOT/design/madder.spice
+.param arf = {sqrt(8*50*1e-7)}
+Vdd vdd 0 {vdd}
+Vrf rfs 0 sin(0 {arf} 1.9e9)
+Rrf rfs rf 50
+Vlop lops 0 sin(0.95 0.15 1.8e9)
+Vlon lons 0 sin(0.95 -0.15 1.8e9)
+Rlop lops lop 50
+Rlon lons lon 50
+Vrng rngs 0 {vdd}
+Rrng rngs rng 1k
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Xdut vdd 0 rf lop lon rng ifp ifn madder
+.control
+save vdd ifp ifn xdut.xgm.g xdut.tail xdut.outp xdut.outn i(vdd) @n.xdut.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+tran 5p 60n 0 5p
+let vg = v(xdut.xgm.g)
+let tail = v(xdut.tail)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let idd = -i(vdd)
+let i1 = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
+let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+write mix_hi.raw vdd ifp ifn vg tail outp outn idd i1 iref
+alter vrng dc=0
+tran 5p 60n 0 5p
+let vg = v(xdut.xgm.g)
+let tail = v(xdut.tail)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let idd = -i(vdd)
+let i1 = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
+let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+write mix_lo.raw vdd ifp ifn vg tail outp outn idd i1 iref
+.endc
+.end

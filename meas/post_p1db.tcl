@@ -1,0 +1,81 @@
+# post_p1db.tcl: input 1 dB compression point of each range named.
+#
+# Run after the p1db bench as  tclsh meas/post_p1db.tcl lo hi  with
+# SIGNOFF_DIR set.  For each range R named (lo, hi) it reads p1db_R_m30.raw
+# and p1db_R_m20.raw to p1db_R_m6.raw: available input power -30 dBm, then
+# -20 to -6 dBm in 1 dB steps, every step required.  Vectors: time, ifp, ifn,
+# vg, tail.  Gain per step as in post_mix over the last 20 ns.
+#   p1db_dbm, p1db_tail_v        low range: P1dB (dBm) and the lowest tail
+#                                voltage in the first step at or past it
+#   p1db_hi_dbm, p1db_hi_tail_v  the same, high range
+#   p1db_gain_db                 p1db_dbm - p1db_hi_dbm, when both were named
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval post_p1db {
+    # Largest change of a step's gain between the last 20 ns window and the one
+    # before it; looser than post_mix's 0.05 dB because the steps past
+    # compression settle slower, yet a tenth of the 1 dB being located.
+    variable settle_db 0.1
+    # Input powers of the steps, dBm.
+    variable powers {-30 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6}
+    variable vectors {time ifp ifn vg tail}
+}
+
+# One range: returns {p1db_dbm tail_v gains}.
+proc post_p1db::range {dir r} {
+    variable settle_db
+    variable powers
+    variable vectors
+    # Every step must be there before any is read.
+    foreach p $powers {
+        set f [file join $dir "p1db_${r}_m[expr {-$p}].raw"]
+        if {![file exists $f]} {
+            error "step missing: [file tail $f]"
+        }
+    }
+    set gains {}
+    set tails {}
+    foreach p $powers {
+        set d [meas::load $dir "p1db_${r}_m[expr {-$p}].raw"]
+        foreach v $vectors {
+            raw::vector $d $v
+        }
+        lappend gains [dict get [meas::settled_gain $d "gain at $p dBm, range $r" $settle_db] gain_db]
+        set t [raw::vector $d time]
+        lassign [meas::windows $t $meas::span] t0 t1
+        lappend tails [dft::min $t [raw::vector $d tail] $t0 $t1]
+    }
+    lassign [meas::p1db_cross $powers $gains] p1 at
+    return [list $p1 [lindex $tails $at] $gains]
+}
+
+proc post_p1db::run {dir ranges} {
+    if {[llength $ranges] == 0} {
+        error "name the ranges to process: lo, hi or both"
+    }
+    set out {}
+    foreach r $ranges {
+        if {$r ni {lo hi}} {
+            error "unknown range '$r' (lo or hi)"
+        }
+        if {[info exists p($r)]} {
+            error "range '$r' named twice"
+        }
+        lassign [range $dir $r] p($r) tail($r)
+    }
+    if {[info exists p(lo)]} {
+        lappend out p1db_dbm $p(lo) p1db_tail_v $tail(lo)
+    }
+    if {[info exists p(hi)]} {
+        lappend out p1db_hi_dbm $p(hi) p1db_hi_tail_v $tail(hi)
+    }
+    if {[info exists p(lo)] && [info exists p(hi)]} {
+        lappend out p1db_gain_db [expr {$p(lo) - $p(hi)}]
+    }
+    return $out
+}
+
+if {[meas::is_main [info script]]} {
+    meas::main post_p1db {post_p1db::run [meas::rundir] $::argv}
+}
