@@ -9,10 +9,16 @@
 XRset vdd vbn vss rsil w=2e-6 l=81.4e-6 b=9
 * Mref: one unit of M1 (w 15 um, l 0.3 um), same L so DIBL tracks (R2).
 XMref vbn vbn sr vss sg13_lv_nmos w=15e-6 l=0.3e-6 ng=4
-* Rr, Msdr: the reference's copy of M1's switched degeneration (madder_gm Rs, Msd),
-* scaled by the current through sr (Iref + Ic = 1.2 Iref against I1 = 10 Iref):
-* Rr = Rs / 0.12 = 250 ohm (rsil w 2 um, l 71 um), Msdr = 0.12 Msd = 60 um.
-XRr sr vss vss rsil w=2e-6 l=71e-6
+* Rr, Msdr: the reference's share of the range switch, under Mref.  An exact copy of
+* M1's switched degeneration (madder_gm Rs, Msd), scaled by the current through sr
+* (Iref + Ic = 1.2 Iref against I1 = 10 Iref), would be Rs / 0.12 = 333 ohm; Rr is 560 ohm
+* (rsil w 2 um, l 160 um).  In the low range its larger drop lowers Iref and lifts vbn,
+* so M1 runs at about 1.1 of its high-range current (1.08 at tt, 1.10 at ss_cold): a
+* larger I1 Rs, the swing M1 takes before it cuts off, which is what compresses first
+* in the low range (design notes, design failure 3).  The sink leg follows Iref, so
+* the buffer runs at less current in the low range, where its IF swing is 6 dB
+* smaller.  Msdr = 0.12 Msd = 60 um shorts Rr in the high range.
+XRr sr vss vss rsil w=2e-6 l=160e-6
 XMsdr sr rng vss vss sg13_lv_nmos w=60e-6 l=0.13e-6 ng=6
 * Cb: decouples vbn (M1's noise copy and LO kick-back), 20 x 20 um = 0.6 pF;
 * bottom plate (MINUS) at vss, so its plate parasitic is shorted.

@@ -12,13 +12,15 @@ XRLn vdd outn vss rsil w=2e-6 l=72e-6
 * Bottom plate (MINUS) at vdd, the quiet side; its parasitic is then shorted.
 XCfp outp vdd cap_cmim w=26e-6 l=26e-6
 XCfn outn vdd cap_cmim w=26e-6 l=26e-6
-* R2: 5.3 RL - Ron, about 1.33 kohm: RL || (R2 + Ron) = RL / 1.19, a 1.5 dB step; the
-* other 4.5 dB of the 6 dB step comes from M1's degeneration (madder_gm), which also
-* buys the low range its compression headroom.  R2 is the step's fine trim.
-XR2p outp xp vss rsil w=2e-6 l=380e-6
-XR2n outn xn vss rsil w=2e-6 l=380e-6
+* R2: about 8.6 kohm (rsil w 0.5 um, l 620 um, the kit's narrowest: a quarter of the
+* plate capacitance that w 2 um would hang on outp and outn): RL || (R2 + Ron) = RL / 1.03, a 0.25 dB step;
+* the rest of the 6 dB step comes from M1's degeneration (madder_gm), which also buys
+* the low range its compression headroom.  R2 is the step's fine trim: it holds the step
+* under 7.5 dB at ff_cold, where M1's larger gm makes the degeneration's share largest.
+XR2p outp xp vss rsil w=0.5e-6 l=620e-6
+XR2n outn xn vss rsil w=0.5e-6 l=620e-6
 * Msp, Msn: the range switch, a matched PMOS pair at the supply end, gates at rng;
-* the whole supply drives them on, Ron about 25 ohm at ss_cold (2% of R2, under the 5% budget);
+* the whole supply drives them on, Ron about 25 ohm at ss_cold (under 1% of R2, within the 5% budget);
 * their junction capacitance sits behind R2, away from the IF node.
 XMsp xp rng vdd vdd sg13_lv_pmos w=64e-6 l=0.13e-6 ng=8
 XMsn xn rng vdd vdd sg13_lv_pmos w=64e-6 l=0.13e-6 ng=8

@@ -59,7 +59,7 @@ proc near {a b tol} {
 # growth of the IF amplitude per second), swap (ifp and ifn swapped).
 proc mix_file {path gain_db args} {
     set o [dict merge {arf 3.16e-3 grow 0.0 phase 0.3 cm 0.7 outcm 0.9 tstop 45e-9 \
-        dt 8e-12 format binary swap 0} $args]
+        dt 8e-12 format binary swap 0 idd0 5e-3 i1dc 400e-6} $args]
     dict with o {}
     set t [gen::grid 0 $tstop $dt]
     set aif [expr {$arf * pow(10.0, $gain_db / 20.0)}]
@@ -70,13 +70,13 @@ proc mix_file {path gain_db args} {
     set ifn [lmap h $half c $feed {expr {$c - $h}}]
     set vg [gen::wave $t [list {0.6 0} [list $arf 1.9e9] {0.001 1.8e9}]]
     set vdd [gen::wave $t {{1.2 0}}]
-    set idd [gen::wave $t {{5e-3 0} {1e-3 1.8e9} {0.5e-3 100e6}}]
+    set idd [gen::wave $t [list [list $idd0 0] {1e-3 1.8e9} {0.5e-3 100e6}]]
     # Tail: 0.3 V with a 50 mV swing at 100 MHz; a dip to 0.1 V before 20 ns
     # that the last window must not see.
     set tail [lmap tc $t {expr {0.3 + 0.05 * cos(2 * $pi * 100e6 * $tc) - ($tc < 20e-9 ? 0.2 : 0.0)}}]
     set outp [gen::wave $t [list [list $outcm 0] {0.1 1.8e9}]]
     set outn [gen::wave $t [list [list $outcm 0] {-0.1 1.8e9} {0.01 3.6e9}]]
-    set i1 [gen::wave $t {{400e-6 0} {50e-6 1.9e9}}]
+    set i1 [gen::wave $t [list [list $i1dc 0] {50e-6 1.9e9}]]
     set iref [gen::wave $t {{100e-6 0}}]
     if {$swap} {
         lassign [list $ifn $ifp] ifp ifn

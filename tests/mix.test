@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set pi [expr {acos(-1.0)}]
 set d [outdir mix]
 mix_file $d/mix_hi.raw 8.0
-mix_file $d/mix_lo.raw 2.0 format ascii outcm 0.85
+mix_file $d/mix_lo.raw 2.0 format ascii outcm 0.85 idd0 4e-3 i1dc 360e-6
 set hi [raw::read $d/mix_hi.raw]
 set lo [raw::read $d/mix_lo.raw]
 
@@ -47,13 +47,14 @@ test mix-3.1 {post_mix end to end: every figure} -body {
     set r [list $rc [lsort [dict keys $f]]]
     foreach {n want tol} {gain_hi_db 8.0 0.01 gain_lo_db 2.0 0.01 step_db 6.0 0.01
             power_mw 6.0 0.01 iref_ua 100 0.01 i1_ua 400 0.1 i1_ratio 4.0 1e-3
-            tail_min_v 0.25 1e-3 out_cm_v 0.9 1e-4 out_cm_lo_v 0.85 1e-4 ifp_cm_v 0.7 1e-4} {
+            tail_min_v 0.25 1e-3 out_cm_v 0.9 1e-4 out_cm_lo_v 0.85 1e-4 ifp_cm_v 0.7 1e-4
+            power_lo_mw 4.8 0.01 i1_lo_share 0.9 1e-4} {
         if {![near [dict get $f $n] $want $tol]} {
             lappend r "$n = [dict get $f $n], wanted $want"
         }
     }
     set r
-} -result {0 {gain_hi_db gain_lo_db i1_ratio i1_ua ifp_cm_v iref_ua out_cm_lo_v out_cm_v power_mw step_db tail_min_v}}
+} -result {0 {gain_hi_db gain_lo_db i1_lo_share i1_ratio i1_ua ifp_cm_v iref_ua out_cm_lo_v out_cm_v power_lo_mw power_mw step_db tail_min_v}}
 
 test mix-3.2 {post_mix: a missing low-range file exits non-zero, one line on stderr, nothing on stdout} -body {
     set e [outdir mix_nolo]

@@ -1,0 +1,28 @@
+madder offset bench: untrimmed differential IF DC offset, high range
+* No RF: rf through 50 ohm to vss.  LO 1.8 GHz, 0.15 V peak a side through 50 ohm a side,
+* common mode 0.95 V; rng through 1 kohm to vdd (high range); 1 pF on each IF output.
+* The operating point holds the LO at its common mode, where the switching pair's mismatch
+* splits the current differently from its average once the LO runs; that step at outp-outn
+* reaches the follower gates through the 2 MHz AC coupling and decays with about 80 ns.
+* With 400 ns the last two 20 ns windows differed by 0.016 mV at most over 20 mismatch
+* samples at tt, against 0.9 mV for a 4 mV step at 60 ns; tmax 10 ps keeps 55 points in
+* each LO period; about 11 s a sample.  The post takes the mean of ifp - ifn over the last
+* 20 ns (36 LO periods) and checks the 20 ns before it.
+.include $ROOT/design/madder.spice
+Vdd vdd 0 {vdd}
+Rrf rf 0 50
+Vlop lops 0 sin(0.95 0.15 1.8e9)
+Vlon lons 0 sin(0.95 -0.15 1.8e9)
+Rlop lops lop 50
+Rlon lons lon 50
+Vrng rngs 0 {vdd}
+Rrng rngs rng 1k
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Xdut vdd 0 rf lop lon rng ifp ifn madder
+.control
+save ifp ifn
+tran 10p 400n 0 10p
+write offset.raw ifp ifn
+.endc
+.end
