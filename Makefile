@@ -2,7 +2,7 @@
 #   make sim    the mix bench at the typical corner (gain in both ranges, power, operating point)
 #   make test   the tcltest suite of the Tcl measurement code
 #   make check  the tests, then `signoff run` on each configuration in signoff/
-#   make table  the README's table of results, from the last `signoff run`
+#   make table  the README's table of results, from the last `signoff run` (written in place)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= mix
@@ -34,7 +34,12 @@ check: test
 	@grep -v '^#' signoff/pending
 
 table:
+	mkdir -p build
 	tclsh meas/table.tcl --run "signoff run signoff/madder.toml" \
 	  --date "$$(date -u +%Y-%m-%d)" --commit "$$(git rev-parse --short HEAD)" \
 	  --corners "tt ss_cold ss_hot ff_cold ff_hot" --extra signoff/madder.toml \
-	  build/signoff/madder/spec/values.csv signoff/madder.limits.toml
+	  build/signoff/madder/spec/values.csv signoff/madder.limits.toml > build/results.md
+	awk 'BEGIN {skip = 0} \
+	  /^<!-- results:/ {print; while ((getline l < "build/results.md") > 0) print l; skip = 1; next} \
+	  /^<!-- end results -->/ {skip = 0} !skip {print}' README.md > build/README.md
+	mv build/README.md README.md
