@@ -5,7 +5,7 @@
 * vbn: gate bias of M1 (through Rb in madder_gm); vbs: gate bias of the buffer sinks.
 .subckt madder_bias vdd vss rng vbn vbs
 * Rset: 10 segments of the load's unit width (w 2 um), about 2.8 kohm at tt:
-* Iref about 0.25 mA at tt, 0.15 mA at ss_cold.
+* Iref 0.24 mA at tt, 0.20 mA at ss_cold, 0.15 to 0.41 mA over the corners (mix bench).
 XRset vdd vbn vss rsil w=2e-6 l=81.4e-6 b=9
 * Mref: one unit of M1 (w 15 um, l 0.3 um), same L so DIBL tracks (R2).
 XMref vbn vbn sr vss sg13_lv_nmos w=15e-6 l=0.3e-6 ng=4

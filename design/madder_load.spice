@@ -3,17 +3,17 @@
 * each PMOS connects R2 from its own side to vdd, so each side sees RL || (R2 + Ron)
 * (design review R1: one switch a side at the supply end, never one shared node).
 .subckt madder_load vdd rng outp outn vss
-* RL: rsil w 2 um, l 72 um, about 256 ohm at tt: V_R = I1 RL/2 about 0.32 V at tt
-* (0.18 V at ss_cold); the same material and width as Rset (R5).
+* RL: rsil w 2 um, l 72 um, about 254 ohm at tt: V_R = I1 RL/2 is 0.30 V at tt and
+* 0.21 V at ss_cold (op bench); the same material and width as Rset (R5).
 XRLp vdd outp vss rsil w=2e-6 l=72e-6
 XRLn vdd outn vss rsil w=2e-6 l=72e-6
 * Cf: 1.0 pF (26 x 26 um cap_cmim); with the pair's drains and the buffer input
-* about 1.3 pF a side: IF pole about 480 MHz at tt, above 300 MHz at ss_hot.
+* about 1.3 pF a side: IF pole 500 MHz at tt, 345 MHz at ss_hot (op bench).
 * Bottom plate (MINUS) at vdd, the quiet side; its parasitic is then shorted.
 XCfp outp vdd cap_cmim w=26e-6 l=26e-6
 XCfn outn vdd cap_cmim w=26e-6 l=26e-6
-* R2: about 8.6 kohm (rsil w 0.5 um, l 620 um, the kit's narrowest: a quarter of the
-* plate capacitance that w 2 um would hang on outp and outn): RL || (R2 + Ron) = RL / 1.03, a 0.25 dB step;
+* R2: about 8.6 kohm (rsil w 0.5 um, l 620 um: a sixteenth of the plate area that
+* w 2 um would hang on outp and outn): RL || (R2 + Ron) = RL / 1.03, a 0.25 dB step;
 * the rest of the 6 dB step comes from M1's degeneration (madder_gm), which also buys
 * the low range its compression headroom.  R2 is the step's fine trim: it holds the step
 * under 7.5 dB at ff_cold, where M1's larger gm makes the degeneration's share largest.

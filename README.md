@@ -26,6 +26,8 @@ off, each side sees RL.  Low range (rng at vss): Rs degenerates M1 (about 5.4 dB
 of the 6 dB step, and a smaller RF current for the pair to steer), Rr under Mref
 lifts M1's bias to about 1.1 of its high-range current so that M1 takes a wider
 swing before it cuts off, and R2 joins each load (0.25 dB, the step's fine trim).
+These shares are schematic figures of the runs in the design notes (design
+failure 3).
 
 ## Results
 
@@ -78,7 +80,7 @@ runs one bench at one corner; `make table` writes the results table from the las
 | rf | from a 50 ohm source; DC-free (Cc is inside) |
 | lop, lon | LO, DC-coupled: a differential sine of 600 mV peak-to-peak (0.15 V peak a side) through 50 ohm a side, common mode 0.95 V at every corner and supply |
 | rng | static, at a rail: vdd = high range, vss = low range (the benches drive it through 1 kohm) |
-| ifp, ifn | buffered IF, AC-coupled inside; DC output near vdd - Vgs of the followers (0.52 to 0.77 V over the corners, high range); each loaded by 1 pF |
+| ifp, ifn | buffered IF, AC-coupled inside; DC output near vdd - Vgs of the followers (0.52 to 0.77 V over the corners, high range, schematic: the run of the table above); each loaded by 1 pF |
 
 Gain is the differential IF at ifp - ifn (100 MHz) over the RF voltage at M1's
 gate (1.9 GHz); input power is the available power of the 50 ohm source.

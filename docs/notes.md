@@ -12,7 +12,9 @@ the blocks (the attempt's change named in the entry).
    (gm/I about 7 /V, strong inversion): conversion efficiency about 0.69.  Fix: 120 um
    a switch (two 60 um halves), near weak inversion: 6.2 dB at tt (swept 30, 40,
    60 and 80 um halves: 5.2, 5.8, 6.4, 6.7 dB).  The tail capacitance this adds is
-   the cost; the tail stays at 0.39 V or more at tt.
+   the cost; the tail stays at 0.39 V or more at tt.  The tail capacitance has
+   not yet been measured against its 0.3 pF budget (madder-downmix: architecture
+   and budgets, Blocks); that check stays open.
 2. **Power 8.4 mW at tt** (mix, tt).  The sink leg copied 0.4 Iref into Mrs, and the
    sinks are twenty Mrs each: 2 mA a sink, not 1 mA.  Fix: Mc at a fifth of Mref
    (0.2 Iref): 6.2 mW.

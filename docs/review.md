@@ -11,7 +11,7 @@ review record.
 | id | finding, in short | fix in the circuit | run or test that covers it | status |
 |---|---|---|---|---|
 | R1 | one range switch on a shared node does nothing to the differential gain | one PMOS a side at the supply end (Msp to xp, Msn to xn, gates at rng), R2 and RL of rsil (madder_load) | mix bench, step_db at every corner (row gain_step) | met at all five corners, 5.6 to 7.1 dB; the load switch now gives 0.25 dB of the step and the switched degeneration the rest (case 1 below) |
-| R2 | the 10:1 mirror is not 10:1 in operation | M1 and Mref at L 0.3 um; the switched degeneration has its counterpart Rr, Msdr in the reference leg | mix bench prints i1_ratio at every corner (stretch row op_i1_ratio, high range); planted fault mref_short_l (Mref at 0.13 um) must fail the power row | i1_ratio 9.1 to 10.2 over the corners; the fault gives 18.1 and 9.3 mW at tt and is caught by the faults check of `signoff run`.  In the low range Rr sets I1 to about 1.1 of its high-range value by design (mix bench, i1_lo_share) |
+| R2 | the 10:1 mirror is not 10:1 in operation | M1 and Mref at L 0.3 um; the switched degeneration has its counterpart Rr, Msdr in the reference leg | mix bench prints i1_ratio at every corner (stretch row op_i1_ratio, high range); planted fault mref_short_l (Mref at 0.13 um) must fail the power row | i1_ratio 9.1 to 10.2 over the corners; the fault gives i1_ratio 18.1 and 9.3 mW at tt (`signoff sim signoff/madder.toml mix --corner tt` on a patched copy, 2026-12-24) and is caught by the faults check of `signoff run`.  In the low range Rr sets I1 to about 1.1 of its high-range value by design (mix bench, i1_lo_share) |
 | R3 | buffer sinks at Mref's density starve the followers | buffer AC-coupled (Cap, Can, gates to vdd through Rgp, Rgn); sinks on their own leg (vbs from Mrs, a copy of Iref) | mix bench prints ifp_cm_v at every corner (stretch row op_ifp_cm); gain_high at ss_cold and ss_hot | ifp_cm 0.52 to 0.77 V; gain_high 5.9 dB at ss_cold, 5.0 dB at ss_hot |
 | R4 | the offset budget left out the sinks and the area-independent length mismatch | only followers and sinks reach the IF's DC; matched halves are separate instances | offset bench, 20 seeds at tt (row offset); sigma budget in the design notes (the buffer and the offset budget) | met: sigma 0.99 mV, mean plus and minus three sigma -3.0 to +2.9 mV; hand budget 1.4 mV; sigma(L) not added by hand |
 | R5 | the resistor-set bias moves -40% and +50% over corners | Rset of rsil like RL, so V_R = 5 (RL/Rset)(vdd - Vgs_ref) loses the resistor corner | gain_high and p1db_low at ss_cold; the per-corner hand table in the design notes | gain_high 5.9 dB and p1db_low -9.3 dBm at ss_cold; V_R 0.21 to 0.39 V over the corners |
