@@ -5,8 +5,9 @@ madder noise bench: single-sideband noise figure, high range (an estimate)
 * gives the output noise density of v(ifp, ifn) at 100 MHz with the RF source as input.  The
 * post averages the 16 output noise powers and refers them to the input through the
 * conversion gain of a transient run in this deck, as the mix bench's high range (-40 dBm
-* at 1.9 GHz, 60 ns, tmax 5 ps).  The kit's rsil and rppd are noisy in .noise (a 254 ohm
-* rsil and a 39.2 kohm rppd gave 4kTR within 0.5% at 27 C).  Sparse solver: KLU breaks .noise.
+* at 1.9 GHz, 60 ns, tmax 5 ps).  The kit's rsil and rppd are noisy in .noise: alone at
+* 27 C, the load's rsil (w 2 um, l 72 um) gave 2.05 nV/sqrt(Hz), 4kTR of 254 ohm, and the
+* buffer's rppd (w 0.5 um, l 77 um) 25.4 nV/sqrt(Hz), 4kTR of 39 kohm.
 .include $ROOT/design/madder.spice
 .param arf = {sqrt(8*50*1e-7)}
 Vdd vdd 0 {vdd}

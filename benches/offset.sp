@@ -4,10 +4,10 @@ madder offset bench: untrimmed differential IF DC offset, high range
 * The operating point holds the LO at its common mode, where the switching pair's mismatch
 * splits the current differently from its average once the LO runs; that step at outp-outn
 * reaches the follower gates through the 2 MHz AC coupling and decays with about 80 ns.
-* With 400 ns the last two 20 ns windows differed by 0.016 mV at most over 20 mismatch
-* samples at tt, against 0.9 mV for a 4 mV step at 60 ns; tmax 10 ps keeps 55 points in
-* each LO period; about 11 s a sample.  The post takes the mean of ifp - ifn over the last
-* 20 ns (36 LO periods) and checks the 20 ns before it.
+* With 400 ns the last two 20 ns windows differed by 0.016 mV at most over the 20 mismatch
+* samples at tt (the offset runs of CI's `signoff run`, read again from their raw files);
+* tmax 10 ps keeps 55 points in each LO period.  The post takes the mean of ifp - ifn over
+* the last 20 ns (36 LO periods) and checks the 20 ns before it.
 .include $ROOT/design/madder.spice
 Vdd vdd 0 {vdd}
 Rrf rf 0 50

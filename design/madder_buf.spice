@@ -5,12 +5,12 @@
 * corners and with the offset bench (design notes, the buffer).
 .subckt madder_buf vdd vss vbs outp outn ifp ifn
 * Cap, Can: 2 pF (36.5 x 36.5 um cap_cmim) into the follower gates: with Rg 39 kohm the
-* AC corner is 1.6 to 2.4 MHz over the corners (1 to 5 MHz budget), and 2 pF against
-* about 85 fF at the gate loses 0.35 dB.  Bottom plate (MINUS) at outp/outn, the
+* AC corner 1 / (2 pi Rg C) is 2.0 MHz at tt, inside the 1 to 5 MHz budget, and 2 pF
+* against an estimated 85 fF at the gate loses 0.36 dB.  Bottom plate (MINUS) at outp/outn, the
 * low-impedance side.
 XCap gp outp cap_cmim w=36.5e-6 l=36.5e-6
 XCan gn outn cap_cmim w=36.5e-6 l=36.5e-6
-* bottom-plate parasitic: 1330 um2 of Metal5 over substrate at the kit's 7.1 aF/um2, plus edges
+* bottom-plate parasitic, an estimate until the block is drawn: 1330 um2 of plate plus edges
 XCapp outp vss cparasitic c=15f
 XCanp outn vss cparasitic c=15f
 * Rgp, Rgn: rppd 39 kohm at tt (w 0.5 um, l 77 um), gates to vdd; no DC current, so their
