@@ -23,9 +23,9 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
 .control
-save ifp ifn xdut.xgm.g
+save ifp ifn xdut.g
 tran 5p 450n 0 5p
-let vg = v(xdut.xgm.g)
+let vg = v(xdut.g)
 write iip3.raw ifp ifn vg
 .endc
 .end

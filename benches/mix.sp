@@ -16,26 +16,36 @@ Rrng rngs rng 1k
 Cifp ifp 0 1p
 Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
+* Currents come from labelled nets, never from device probes, which an
+* extracted netlist renumbers.  Replicas of RL, R2 and Rset at this corner
+* give the resistances: I1 from the loads' drops, Iref from Rset's.
+Irl 0 nrl 100u
+XRLrep nrl 0 0 rsil w=2e-6 l=72e-6
+Ir2 0 nr2 100u
+XR2rep nr2 0 0 rsil w=0.5e-6 l=275e-6
+Iset 0 nset 100u
+XRsetrep nset 0 0 rsil w=2e-6 l=81.4e-6 b=9
 .control
-save vdd ifp ifn xdut.xgm.g xdut.tail xdut.outp xdut.outn i(vdd) @n.xdut.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+save vdd ifp ifn xdut.g xdut.tail xdut.outp xdut.outn xdut.vbn i(vdd) nrl nr2 nset
 tran 5p 60n 0 5p
-let vg = v(xdut.xgm.g)
+let vg = v(xdut.g)
 let tail = v(xdut.tail)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let idd = -i(vdd)
-let i1 = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+let i1 = (2*v(vdd) - outp - outn)/(v(nrl)/100u)
+let iref = (v(vdd) - v(xdut.vbn))/(v(nset)/100u)
 write mix_hi.raw vdd ifp ifn vg tail outp outn idd i1 iref
 alter vrng dc=0
 tran 5p 60n 0 5p
-let vg = v(xdut.xgm.g)
+let vg = v(xdut.g)
 let tail = v(xdut.tail)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let idd = -i(vdd)
-let i1 = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+* R2 is taken from vdd: the switch's drop, about 1% of R2's, is left out
+let i1 = (2*v(vdd) - outp - outn)*(100u/v(nrl) + 100u/v(nr2))
+let iref = (v(vdd) - v(xdut.vbn))/(v(nset)/100u)
 write mix_lo.raw vdd ifp ifn vg tail outp outn idd i1 iref
 .endc
 .end

@@ -35,9 +35,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 alter vlop dc = 0.95
 alter vlon dc = 0.95
-save ifp ifn xdut.xgm.g
+save ifp ifn xdut.g
 tran 5p 60n 0 5p
-let vg = v(xdut.xgm.g)
+let vg = v(xdut.g)
 write noise_gain.raw ifp ifn vg
 .endc
 .end

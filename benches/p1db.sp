@@ -19,7 +19,7 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
 .control
-save ifp ifn xdut.xgm.g xdut.tail
+save ifp ifn xdut.g xdut.tail
 let second = 0
 foreach range hi lo
   if second > 0
@@ -30,7 +30,7 @@ foreach range hi lo
     let arf = sqrt(8*50*1e-3*10^(-$p/10))
     alter @vrf[sin] = [ 0 $&arf 1.9e9 ]
     tran 5p 60n 0 5p
-    let vg = v(xdut.xgm.g)
+    let vg = v(xdut.g)
     let tail = v(xdut.tail)
     write p1db_{$range}_m{$p}.raw ifp ifn vg tail
   end

@@ -14,15 +14,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval post_p1db {
     # Largest change of a step's gain between the last 20 ns window and the one
-    # before it; looser than post_mix's 0.05 dB because the steps past
-    # compression settle slower, yet a tenth of the 1 dB being located.
+    # before it; looser than post_mix's 0.05 dB because steps near compression
+    # settle slower, yet a tenth of the 1 dB being located.
     variable settle_db 0.1
     # Input powers of the steps, dBm.
     variable powers {-30 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6}
     variable vectors {time ifp ifn vg tail}
 }
 
-# One range: returns {p1db_dbm tail_v gains}.
+# One range: returns {p1db_dbm tail_v gains}.  Settling is judged on the steps
+# up to the first one at or past the crossing, the steps that locate it; deeper
+# steps settle slower and do not enter the figure.
 proc post_p1db::range {dir r} {
     variable settle_db
     variable powers
@@ -35,18 +37,24 @@ proc post_p1db::range {dir r} {
         }
     }
     set gains {}
+    set before {}
     set tails {}
     foreach p $powers {
         set d [meas::load $dir "p1db_${r}_m[expr {-$p}].raw"]
         foreach v $vectors {
             raw::vector $d $v
         }
-        lappend gains [dict get [meas::settled_gain $d "gain at $p dBm, range $r" $settle_db] gain_db]
         set t [raw::vector $d time]
-        lassign [meas::windows $t $meas::span] t0 t1
+        lassign [meas::windows $t $meas::span] t0 t1 s0 s1
+        lappend gains [dict get [meas::gain $d $t0 $t1] gain_db]
+        lappend before [dict get [meas::gain $d $s0 $s1] gain_db]
         lappend tails [dft::min $t [raw::vector $d tail] $t0 $t1]
     }
     lassign [meas::p1db_cross $powers $gains] p1 at
+    for {set i 0} {$i <= $at} {incr i} {
+        meas::settled "gain at [lindex $powers $i] dBm, range $r" \
+            [lindex $gains $i] [lindex $before $i] $settle_db dB
+    }
     return [list $p1 [lindex $tails $at] $gains]
 }
 

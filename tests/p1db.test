@@ -36,14 +36,16 @@ test p1db-1.6 {no crossing is an error, not a bound} -body {
 # Synthetic sweep of one range: gain (dB) per step, tail minimum 0.4 V less
 # 10 mV a step (a dip to 0.05 V before 15 ns that the window must not see).
 set powers {-30 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6}
-proc sweep {dir r gains} {
+proc sweep {dir r gains {grow {}}} {
     set pi [expr {acos(-1.0)}]
     set t [gen::grid 0 40e-9 15e-12]
     set i 0
     foreach p $::powers g $gains {
         set arf [expr {sqrt(8 * 50 * 1e-3 * pow(10, $p / 10.0)) / 2}]
         set aif [expr {$arf * pow(10.0, $g / 20.0)}]
-        set h [lmap tc $t {expr {0.5 * $aif * sin(2 * $pi * 100e6 * $tc + 1.0)}}]
+        # a step listed in grow has its IF rising 10% over the 40 ns: unsettled
+        set k [expr {$i in $grow ? 0.1 / 40e-9 : 0.0}]
+        set h [lmap tc $t {expr {0.5 * $aif * (1 + $k * $tc) * sin(2 * $pi * 100e6 * $tc + 1.0)}}]
         set c [gen::wave $t {{0.7 0} {0.02 1.8e9}}]
         set vg [gen::wave $t [list {0.6 0} [list $arf 1.9e9]]]
         set tmin [expr {0.4 - 0.01 * $i}]
@@ -82,6 +84,27 @@ test p1db-2.3 {a missing step is an error} -body {
 } -cleanup {
     file rename $d/held.raw $d/p1db_lo_m12.raw
 } -result {1 {} {post_p1db: step missing: p1db_lo_m12.raw}}
+
+test p1db-2.5 {an unsettled step past the crossing does not enter the figure} -body {
+    set u [outdir p1db_unsettled]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2} {14}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [near [dict get [figures $so] p1db_dbm] -9.4 0.02]
+} -result {0 1}
+
+test p1db-2.6 {an unsettled step before the crossing is an error} -body {
+    set u [outdir p1db_unsettled]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2} {5}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [string match {post_p1db: not settled: gain at -16 dBm, range lo*} $se]
+} -result {1 1}
+
+test p1db-2.7 {an unsettled step at the crossing is an error} -body {
+    set u [outdir p1db_unsettled]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2} {12}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [string match {post_p1db: not settled: gain at -9 dBm, range lo*} $se]
+} -result {1 1}
 
 test p1db-2.4 {no range named is an error} -body {
     lassign [run_post post_p1db.tcl $d] rc so se
