@@ -3,7 +3,8 @@
 Magic writes rppd without EXTBlock on IHP SG13G2; the kit's LVS deck needs it to
 tell the resistor's body from plain poly.  An rppd body is PolyRes (128/0) in a
 cell that also holds SalBlock (28/0) and pSD (14/0); the block takes the same
-margins over PolyRes (0.18 um wide, 0.53 um long) that Magic gives rsil.
+margin over PolyRes as Magic gives rsil across (0.18 um), and 0.61 um along, past
+the contact heads, which reach 0.43 um beyond PolyRes (Rppd.d asks 0.18 um over the poly).
 """
 import sys
 import klayout.db as db
@@ -34,7 +35,7 @@ def main(path):
             b = s.bbox()
             # the long side is the resistor's length
             wide = b.width() < b.height()
-            dx, dy = (0.18, 0.53) if wide else (0.53, 0.18)
+            dx, dy = (0.18, 0.61) if wide else (0.61, 0.18)
             cell.shapes(ext).insert(b.enlarged(int(round(dx / dbu)), int(round(dy / dbu))))
             added += 1
     if added == 0:

@@ -41,8 +41,8 @@ proc madder::dev {inst device x y args} {
 # label on metal, for a port or a probed net
 proc madder::label {net layer x1 y1 x2 y2 {port {}}} {
   box values ${x1}um ${y1}um ${x2}um ${y2}um
-  label $net c $layer
+  magic::label $net c $layer
   if {$port ne {}} {
-    port make $port
+    magic::port make $port
   }
 }
