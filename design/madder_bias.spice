@@ -17,9 +17,4 @@ XMp1 xc xc vdd vdd sg13_lv_pmos w=8e-6 l=0.5e-6 ng=2
 XMp2 vbs xc vdd vdd sg13_lv_pmos w=8e-6 l=0.5e-6 ng=2
 XMrs vbs vbs vss vss sg13_lv_nmos w=4e-6 l=0.5e-6 ng=1
 XCs vbs vss cap_cmim w=10e-6 l=10e-6
-* estimated wire loads until the block is drawn
-XCw1 vbn vss cparasitic c=15f
-XCw2 vbs vss cparasitic c=15f
-XCw3 xc vss cparasitic c=5f
-XCw4 sr vss cparasitic c=5f
 .ends madder_bias

@@ -6,8 +6,6 @@ XCap1 gp outp cap_cmim w=26e-6 l=26e-6
 XCap2 gp outp cap_cmim w=26e-6 l=26e-6
 XCan1 gn outn cap_cmim w=26e-6 l=26e-6
 XCan2 gn outn cap_cmim w=26e-6 l=26e-6
-XCapp outp vss cparasitic c=15f
-XCanp outn vss cparasitic c=15f
 * 39 kohm gates to vdd; no DC current, so no offset
 XRgp vdd gp vss rppd w=0.5e-6 l=77e-6
 XRgn vdd gn vss rppd w=0.5e-6 l=77e-6
@@ -21,9 +19,4 @@ XMkpa ifp vbs vss vss sg13_lv_nmos w=40e-6 l=0.5e-6 ng=10
 XMkpb ifp vbs vss vss sg13_lv_nmos w=40e-6 l=0.5e-6 ng=10
 XMkna ifn vbs vss vss sg13_lv_nmos w=40e-6 l=0.5e-6 ng=10
 XMknb ifn vbs vss vss sg13_lv_nmos w=40e-6 l=0.5e-6 ng=10
-* estimated wire loads until the block is drawn
-XCw1 gp vss cparasitic c=10f
-XCw2 gn vss cparasitic c=10f
-XCw3 ifp vss cparasitic c=20f
-XCw4 ifn vss cparasitic c=20f
 .ends madder_buf

@@ -8,7 +8,6 @@ XCc3 g rf cap_cmim w=30e-6 l=30e-6
 XCc4 g rf cap_cmim w=30e-6 l=30e-6
 XCc5 g rf cap_cmim w=30e-6 l=30e-6
 XCc6 g rf cap_cmim w=30e-6 l=30e-6
-XCcp rf vss cparasitic c=90f
 * gate bias, 10 kohm: no load on g at 1.9 GHz
 XRb vbn g vss rppd w=1e-6 l=37e-6
 * ten units of Mref, L 0.3 um as Mref so DIBL keeps 10:1
@@ -17,8 +16,4 @@ XM1 tail g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=10
 XRs s vss vss rsil w=10e-6 l=36e-6
 * shorts Rs in the high range, about 1 ohm
 XMsd s rng vss vss sg13_lv_nmos w=500e-6 l=0.13e-6 ng=50
-* estimated wire loads until the block is drawn
-XCw1 g vss cparasitic c=20f
-XCw2 tail vss cparasitic c=30f
-XCw3 s vss cparasitic c=20f
 .ends madder_gm

@@ -13,10 +13,4 @@ XR2n outn xn vss rsil w=0.5e-6 l=275e-6
 * one switch a side at the supply end; Ron about 25 ohm at ss_cold
 XMsp xp rng vdd vdd sg13_lv_pmos w=64e-6 l=0.13e-6 ng=8
 XMsn xn rng vdd vdd sg13_lv_pmos w=64e-6 l=0.13e-6 ng=8
-* estimated wire loads until the block is drawn
-XCw1 outp vss cparasitic c=30f
-XCw2 outn vss cparasitic c=30f
-XCw3 xp vss cparasitic c=10f
-XCw4 xn vss cparasitic c=10f
-XCw5 rng vss cparasitic c=10f
 .ends madder_load

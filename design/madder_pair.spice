@@ -5,8 +5,4 @@ XMswpa outp lop tail vss sg13_lv_nmos w=90e-6 l=0.13e-6 ng=18
 XMswpb outp lop tail vss sg13_lv_nmos w=90e-6 l=0.13e-6 ng=18
 XMswna outn lon tail vss sg13_lv_nmos w=90e-6 l=0.13e-6 ng=18
 XMswnb outn lon tail vss sg13_lv_nmos w=90e-6 l=0.13e-6 ng=18
-* estimated wire loads until the block is drawn
-XCw1 tail vss cparasitic c=20f
-XCw2 lop vss cparasitic c=10f
-XCw3 lon vss cparasitic c=10f
 .ends madder_pair
