@@ -127,6 +127,8 @@ proc madder::draw_a {x0 y0} {
   apply $via m4 m5 68.6 30.3 69.8 31.7
 
   # row: dummy, five M1 units, Mref, five M1 units, dummy (pitch 7.2)
+  # Mref at M1's L, so the 10:1 copy holds
+  set lref 0.3
   set row 31.5
   set unitx {}
   for {set k 0} {$k < 11} {incr k} {
@@ -134,31 +136,34 @@ proc madder::draw_a {x0 y0} {
   }
   set m 0
   foreach x $unitx k {0 1 2 3 4 5 6 7 8 9 10} {
+    set l [expr {$k == 5 ? $lref : 0.3}]
+    set pitch [expr {$l + 0.38}]
+    set span [expr {8 * $pitch}]
     if {$k == 5} {
       # Mref is drawn gate-up so that its gate and drain meet above the row;
       # raised 0.19 um so its active lines up with the units
-      apply $dev a_mref sg13_lv_nmos $x [expr {$row + 0.19}] w 3.75 l 0.3 nf 8 {*}$mosup
-      apply $rect m1 [expr {$x + 0.3}] [expr {$row + 4.26}] [expr {$x + 5.44}] [expr {$row + 5.0}]
-      apply $rect m2 [expr {$x - 0.1}] [expr {$row - 3.0}] [expr {$x + 5.84}] [expr {$row - 2.2}]
-      apply $via m2 m3 [expr {$x + 0.1}] [expr {$row - 2.9}] [expr {$x + 5.64}] [expr {$row - 2.3}]
-      apply $via m1 m2 [expr {$x + 0.5}] [expr {$row + 4.55}] [expr {$x + 5.2}] [expr {$row + 4.8}]
+      apply $dev a_mref sg13_lv_nmos $x [expr {$row + 0.19}] w 3.75 l $l nf 8 {*}$mosup
+      apply $rect m1 [expr {$x + 0.3}] [expr {$row + 4.26}] [expr {$x + $span}] [expr {$row + 5.0}]
+      apply $rect m2 [expr {$x - 0.1}] [expr {$row - 3.0}] [expr {$x + $span + 0.4}] [expr {$row - 2.2}]
+      apply $via m2 m3 [expr {$x + 0.1}] [expr {$row - 2.9}] [expr {$x + $span + 0.2}] [expr {$row - 2.3}]
+      apply $via m1 m2 [expr {$x + 0.5}] [expr {$row + 4.55}] [expr {$x + $span - 0.24}] [expr {$row + 4.8}]
       set stub [expr {$row - 3.0}]
     } else {
-      apply $dev a_m1_[incr m] sg13_lv_nmos $x $row w 3.75 l 0.3 nf 8 {*}$mos
-      apply $via m2 m4 [expr {$x + 0.1}] [expr {$row + 4.65}] [expr {$x + 5.64}] [expr {$row + 5.8}]
+      apply $dev a_m1_[incr m] sg13_lv_nmos $x $row w 3.75 l $l nf 8 {*}$mos
+      apply $via m2 m4 [expr {$x + 0.1}] [expr {$row + 4.65}] [expr {$x + $span + 0.2}] [expr {$row + 5.8}]
       set stub [expr {$row - 3.5}]
     }
     # sources down to s (or sr under Mref), drains up to the pad
     foreach j {0 2 4 6 8} {
-      set sx [expr {$x + 0.68 * $j}]
+      set sx [expr {$x + $pitch * $j}]
       apply $rect m2 [expr {$sx - 0.1}] $stub [expr {$sx + 0.4}] [expr {$row + 0.2}]
       apply $rect m2 [expr {$sx + 0.05}] [expr {$row + 0.1}] [expr {$sx + 0.25}] [expr {$row + 0.5}]
     }
     foreach j {1 3 5 7} {
-      set dx [expr {$x + 0.68 * $j}]
+      set dx [expr {$x + $pitch * $j}]
       apply $rect m2 [expr {$dx + 0.05}] [expr {$row + 4.0}] [expr {$dx + 0.25}] [expr {$row + 4.45}]
     }
-    apply $rect m2 [expr {$x - 0.1}] [expr {$row + 4.35}] [expr {$x + 5.84}] [expr {$row + 6.0}]
+    apply $rect m2 [expr {$x - 0.1}] [expr {$row + 4.35}] [expr {$x + $span + 0.4}] [expr {$row + 6.0}]
   }
 
   # gate strap under the units, fed from the M4 bus in the gaps
