@@ -199,7 +199,9 @@ proc madder::draw_a {x0 y0} {
   apply $rect m3 159.0 80.0 $width 84.0
 
   # Rr across the bottom, sr at its left end
-  apply $turned a_rr rsil 70.0 6.0 w 2 l 100 bar 0 guard 0
+  set lrr 80.0
+  apply $turned a_rr rsil 70.0 6.0 w 2 l $lrr bar 0 guard 0
+  apply $rect m1 [expr {70.35 + $lrr}] 4.9 [expr {70.75 + $lrr}] 8.0
 
   # range switches: sources over Rr into the rail, drains up, gates joined at the top
   foreach {name x fingers} {a_msdr 72.5 6 a_msd 105.0 50} {
@@ -236,10 +238,11 @@ proc madder::draw_a {x0 y0} {
   apply $rect m2 121.2 [expr {$row - 3.0}] 121.7 47.7
 
   # Rs beside Msd: s end into the plate, vss end down to the rail with Rr's
-  apply $turned a_rs rsil 133.5 8.9 w 10 l 36 bar 0 guard 0
+  set lrs 38.2
+  apply $turned a_rs rsil 133.5 8.9 w 10 l $lrs bar 0 guard 0
   apply $rect m2 131.8 8.97 134.3 19.6
-  apply $rect m1 169.6 5.0 171.0 18.83
-  apply $rect m2 169.6 5.0 171.0 18.83
+  apply $rect m1 [expr {133.6 + $lrs}] 5.0 [expr {135.0 + $lrs}] 18.83
+  apply $rect m2 [expr {133.6 + $lrs}] 5.0 [expr {135.0 + $lrs}] 18.83
 
   # Rb from g (top plate) to vbn
   # the tab stays clear of the gaps between MIM units (MIM.e)
@@ -313,9 +316,9 @@ proc madder::draw_a {x0 y0} {
   apply $rect m5 144.5 66.0 150.0 68.0
   apply $rect via5 144.8 66.3 146.2 67.7
   apply $via m2 m5 148.4 66.1 149.6 66.9
-  apply $rect m2 128.05 66.0 172.5 67.0
-  apply $rect m2 171.5 9.0 172.5 67.0
-  apply $via m2 m3 171.6 9.1 172.4 10.9
+  apply $rect m2 128.05 66.0 177.0 67.0
+  apply $rect m2 176.0 9.0 177.0 67.0
+  apply $via m2 m3 176.1 9.1 176.9 10.9
   apply $rect m3 171.5 9.0 $width 11.0
 
   set pins {}
