@@ -1,6 +1,6 @@
 # madder-downmix: build, simulate and check.
 #   make layout  draw the mixer in Magic (build/layout/), print Magic's DRC count
-#   make sim     the mix bench at the typical corner (gain in both ranges, power, operating point)
+#   make sim     the layout, then the mix bench at the typical corner on its extraction
 #   make test    the tcltest suite of the Tcl measurement code
 #   make check   the layout, the tests, then `signoff run` on each configuration in signoff/
 #   make table   the README's table of results, from the last `signoff run signoff/madder.toml`
@@ -28,10 +28,10 @@ layout: tools
 	$(PYTHON_EXE) layout/extblock.py build/layout/madder.gds
 	@grep -q '^DRC count: 0$$' build/layout/magic.log || { echo "Magic DRC is not clean (build/layout/magic.log)" >&2; exit 1; }
 
-sim: tools
+sim: layout
 	signoff sim signoff/madder.toml mix --corner tt
 
-bench: tools
+bench: layout
 	signoff sim signoff/madder.toml $(BENCH) --corner $(CORNER)
 
 test: tools
