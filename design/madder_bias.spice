@@ -5,10 +5,10 @@ XRset vdd vbn vss rsil w=2e-6 l=81.4e-6 b=9
 * one unit of M1
 XMref vbn vbn sr vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8
 * The reference's share of the range switch.  An exact copy of Rs scaled to the
-* 1.2 Iref through sr would be 221 ohm; 280 ohm keeps I1 within 7% of its
-* high-range value in the low range.  More I1 there (350 ohm, 1.1 I1) cost the
-* low range 0.6 dB of P1dB at ff_hot.
-XRr sr vss vss rsil w=2e-6 l=80e-6
+* 1.2 Iref through sr would be 233 ohm; 315 ohm keeps I1 near its high-range value
+* in the low range.  More I1 there (350 ohm, 1.1 I1) cost the low range 0.6 dB of
+* P1dB at ff_hot; less (280 ohm) cost 0.1 dB of headroom at ss_cold.
+XRr sr vss vss rsil w=2e-6 l=90e-6
 XMsdr sr rng vss vss sg13_lv_nmos w=60e-6 l=0.13e-6 ng=6
 XCb vbn vss cap_cmim w=20e-6 l=20e-6
 * sink leg: 0.2 Iref mirrored twice into Mrs, a twentieth of a sink

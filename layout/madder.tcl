@@ -199,7 +199,7 @@ proc madder::draw_a {x0 y0} {
   apply $rect m3 159.0 80.0 $width 84.0
 
   # Rr across the bottom, sr at its left end
-  set lrr 80.0
+  set lrr 90.0
   apply $turned a_rr rsil 70.0 6.0 w 2 l $lrr bar 0 guard 0
   apply $rect m1 [expr {70.35 + $lrr}] 4.9 [expr {70.75 + $lrr}] 8.0
 
@@ -238,7 +238,7 @@ proc madder::draw_a {x0 y0} {
   apply $rect m2 121.2 [expr {$row - 3.0}] 121.7 47.7
 
   # Rs beside Msd: s end into the plate, vss end down to the rail with Rr's
-  set lrs 38.2
+  set lrs 40.4
   apply $turned a_rs rsil 133.5 8.9 w 10 l $lrs bar 0 guard 0
   apply $rect m2 131.8 8.97 134.3 19.6
   apply $rect m1 [expr {133.6 + $lrs}] 5.0 [expr {135.0 + $lrs}] 18.83
