@@ -7,7 +7,7 @@ XRLn vdd outn vss rsil w=2e-6 l=72e-6
 * bottom plates (MINUS) at vdd
 XCfp outp vdd cap_cmim w=26e-6 l=26e-6
 XCfn outn vdd cap_cmim w=26e-6 l=26e-6
-* low range: 1.9 kohm a side, the 0.5 dB of the step that the degeneration leaves
+* low range: 3.7 kohm a side, about 0.6 dB of the step
 XR2p outp xp vss rsil w=0.5e-6 l=275e-6
 XR2n outn xn vss rsil w=0.5e-6 l=275e-6
 * one switch a side at the supply end; Ron about 25 ohm at ss_cold

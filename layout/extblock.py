@@ -1,11 +1,8 @@
-"""extblock.py GDS: add EXTBlock (111/0) over every rppd body of a Magic-written GDS, in place.
-
-Magic writes rppd without EXTBlock on IHP SG13G2; the kit's LVS deck needs it to
-tell the resistor's body from plain poly.  An rppd body is PolyRes (128/0) in a
-cell that also holds SalBlock (28/0) and pSD (14/0); the block takes the same
-margin over PolyRes as Magic gives rsil across (0.18 um), and 0.61 um along, past
-the contact heads, which reach 0.43 um beyond PolyRes (Rppd.d asks 0.18 um over the poly).
-"""
+"""extblock.py GDS: add EXTBlock (111/0) over every rppd body of a Magic-written GDS, in place."""
+# Magic writes rppd without EXTBlock on IHP SG13G2, and the kit's LVS deck needs it.
+# An rppd body is PolyRes in a cell that also holds SalBlock and pSD.  The block
+# reaches 0.61 um along the body, past the contact heads that stand 0.43 um beyond
+# PolyRes, because Rppd.d asks 0.18 um over the poly.
 import sys
 import klayout.db as db
 

@@ -1,5 +1,4 @@
-# madder: the whole mixer drawn with the kit's Magic generators, placed and wired by hand.
-# Run by `make layout` from build/layout with the kit's magicrc; writes madder.mag and madder.gds.
+# madder: the whole mixer, drawn with the kit's Magic generators and wired by hand
 
 namespace eval madder {
   # metal order, and the contact type between each metal and the next
