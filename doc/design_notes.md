@@ -1,20 +1,182 @@
 # Design notes
 
+The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
+every row judged on the layout's capacitance extraction at the five locked
+corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
+`.ci/run` on a clean clone at commit f7e408d (2026-12-25), whose table
+stands in the README.
+
+## Layout
+
+layout/madder.tcl draws the mixer with the kit's Magic generators in three
+regions side by side, 180 um high, joined across 12 um channels on Metal3
+(361 x 180 um in all).
+
+| region | width (um) | contents |
+|---|---|---|
+| A | 178 | Cc (six 30 x 30 um MIM units) on the left with rf entering there; M1's row of ten units with Mref in the middle and a dummy at each end; Msd, Rs and the bias leg (Msdr, Rr, Cb, Mc, Mp1 and Mp2 in one NWell, Mrs, Cs) |
+| B | 92 | the pair as one row (dummy, swpa, swna, swnb, swpb, dummy), lop and lon in from below on mirror routes; RLp and RLn as two parallel 1 um bars a side, interleaved; R2p and R2n as four segments a side in ABBA ABBA; Rset as eleven segments; Msp and Msn in one NWell at the supply end; Cfp and Cfn side by side |
+| C | 67 | Cap1, Cap2 and Can1, Can2 mirrored about the region's axis; Rgp and Rgn side by side; followers and sinks each as one ABBA row with dummies |
+
+The rails run along the bottom (vss) and the top (vdd) of every region on
+Metal1 and Metal2, with a ptap row under vss.  vbs crosses region B on Metal4.
+Every port, and the probed nets g, tail, vbn, outp, outn, gp and gn, is
+labelled in the top cell.  `make layout` prints Magic's DRC count (0); the
+sign-off's drc and lvs of madder_layout.toml pass (46 devices and 8 ports
+match).
+
+The rsil generator's snake form extracts as a broken device, so every resistor
+is drawn as straight segments.  The sign-off's LVS does not compare resistor
+bodies, so the segments were checked by ngspice against the schematic's lines at
+tt (a scratch deck on the region's extraction): RL 252.8 ohm against 254.0 ohm
+(-0.5%), R2 3747 ohm against 3720 ohm (+0.7%, the segments' extra heads), Rset
+2898.5 ohm against 2898.7 ohm.  Rs and Rr are single bodies.
+
+Latch-up: a ptap row lies within 20 um of every N+ area outside an NWell (under
+each device row, between the rows and under vss), so LU.b holds by
+construction, and every NWell has its ntap to vdd.  The sign-off's DRC runs the
+kit's decks that hold LU.b and the wide-metal spacing rules, so the project
+writes no check of its own for them (design review R19).
+
+M1's source path.  Extraction takes capacitance only, so the resistance from
+M1's sources through Msd to vss is a hand figure, from the drawn widths and
+the kit's sheet resistances (Metal1 0.11, Metal2 0.09 ohm per square; vias in
+arrays):
+
+| piece | ohm |
+|---|---|
+| source stubs, Metal2 0.5 x 3.7 um, fifty in parallel | 0.015 |
+| s plate, Metal2 8.6 um high, along to Msd (mean, worst unit) | 0.026, 0.051 |
+| s plate down over Msd | 0.029 |
+| Msd's drain and source extensions | 0.009 |
+| source plate into the rail | 0.007 |
+| the generators' own strips in M1 and Msd (estimate) | 0.05 |
+| sum, worst unit | 0.17 |
+
+It stays under the 0.3 ohm that the architecture allows.  Mref's source
+wiring to Msdr is about 3 ohm instead of the tenth of M1's path that an exact
+copy would have; it raises I1/Iref by about 0.5% in the high range, which the
+capacitance-only extraction does not show.
+
+Extracted capacitance of the wiring (all other nets, from
+build/extracted/madder.spice of `signoff extract signoff/madder.toml`, device
+capacitances not included) against the estimated wire loads that the
+schematic held before the layout:
+
+| net | extracted (fF) | to vss (fF) | estimate (fF) |
+|---|---|---|---|
+| g | 92 | 41 | 20 |
+| tail | 180 | 36 | 50 (gm 30, pair 20) |
+| outp | 83 | 33 | 45 (load 30, buffer 15) |
+| outn | 85 | 33 | 45 |
+| gp | 30 | 16 | 10 |
+| gn | 30 | 16 | 10 |
+| rf | 69 | 52 | 90 (Cc's bottom plate) |
+
+Most of the tail's share is coupling to M1's source net (58 fF) and to outp and
+outn (30 fF each) along the device strips.
+
+## Corners: schematic against extracted
+
+Each row's worst figure over the five locked corners (power, offset, noise
+and IIP3 at tt alone, as their rows ask).  Schematic: `signoff sim
+build/crossings.toml mix op p1db --schematic` (the crossings run below, its
+five locked corners) and `signoff sim signoff/madder.toml offset noise iip3
+--schematic`, both at commit 2f42c2b.  Extracted: the CI run.
+
+| row | schematic | extracted | unit |
+|---|---|---|---|
+| gain_high | 6.04 (ff_hot) | 5.98 (ff_hot) | dB |
+| gain_step | 5.40 to 7.43 | 5.25 to 7.32 | dB |
+| p1db_low | -12.82 (ff_hot) | -12.42 (ff_hot) | dBm |
+| p1db_headroom | 3.56 (ss_cold) | 3.10 (ss_cold) | dB |
+| power | 6.37 (tt) | 6.37 (tt) | mW |
+| power_low | 5.93 (tt) | 5.93 (tt) | mW |
+| offset | -4.48 to 3.78 | -4.15 to 4.24 | mV |
+| nf_ssb | 7.04 (tt) | 7.06 (tt) | dB |
+| iip3_low | 0.37 (tt) | -0.02 (tt) | dBm |
+| op_i1_ratio | 9.32 to 10.95 | 9.30 to 10.88 |  |
+| op_tail | 0.34 (ss_cold) | 0.35 (ss_cold) | V |
+| op_tail_p1db | 0.28 (ss_cold) | 0.28 (ss_cold) | V |
+| op_out_cm | 0.73 (ff_hot) | 0.73 (ff_hot) | V |
+| op_ifp_cm | 0.52 (ss_cold) | 0.52 (ss_cold) | V |
+
+The extraction costs 0.06 to 0.21 dB of gain (the tail's and g's wiring) and
+narrows the step by 0.07 to 0.15 dB; it lowers the headroom at ss_cold by
+0.46 dB (design failure 10).  The schematic's power rows are the same to
+0.01 mW.
+
+## Crossings
+
+Once, outside CI, on the schematic at commit 2f42c2b: the locked corners and
+the 24 crossings of process (tt, ss, ff), supply (1.08, 1.32 V), temperature
+(-40, 85 C) and passives (wcs, bcs for res, cap and hbt alike), from a scratch
+configuration that includes signoff/madder.toml and adds the crossings as
+corners (x_PROCESS_SUPPLY_TEMP_PASSIVES, not committed):
+
+    signoff sim build/crossings.toml mix op p1db --schematic -j 4 \
+        --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,x_tt_108_m40_wcs,...
+
+The IF pole is the op bench's, with the LO frozen at its crest.  The five
+locked corners are five of the crossings, so they appear twice.
+
+| corner | gain_high (dB) | step (dB) | P1dB low (dBm) | headroom (dB) | IF pole (MHz) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 8.79 | 6.46 | -9.18 | 5.74 | 526 | 6.37 |
+| ss_cold | 8.76 | 5.90 | -10.66 | 3.56 | 509 | 4.19 |
+| ss_hot | 6.37 | 5.40 | -9.64 | 4.54 | 536 | 4.40 |
+| ff_cold | 10.95 | 7.43 | -8.86 | 6.81 | 546 | 9.46 |
+| ff_hot | 6.04 | 5.46 | -12.82 | 7.04 | 897 | 5.66 |
+| tt, 1.08 V, -40 C, wcs | 9.12 | 6.25 | -10.44 | 4.89 | 506 | 4.84 |
+| tt, 1.08 V, -40 C, bcs | 7.37 | 5.80 | -11.11 | 4.71 | 771 | 6.04 |
+| tt, 1.08 V, 85 C, wcs | 7.92 | 6.12 | -10.24 | 6.49 | 511 | 4.08 |
+| tt, 1.08 V, 85 C, bcs | 6.42 | 5.62 | -10.58 | 5.98 | 667 | 5.02 |
+| tt, 1.32 V, -40 C, wcs | 10.57 | 7.11 | -8.84 | 5.58 | 515 | 8.46 |
+| tt, 1.32 V, -40 C, bcs | 8.75 | 6.65 | -9.53 | 5.37 | 791 | 10.57 |
+| tt, 1.32 V, 85 C, wcs | 9.27 | 6.89 | -7.90 | 6.52 | 473 | 6.81 |
+| tt, 1.32 V, 85 C, bcs | 7.68 | 6.38 | -8.19 | 6.17 | 631 | 8.40 |
+| ss, 1.08 V, -40 C, wcs | 8.76 | 5.90 | -10.66 | 3.56 | 509 | 4.19 |
+| ss, 1.08 V, -40 C, bcs | 7.08 | 5.49 | -11.17 | 3.69 | 780 | 5.26 |
+| ss, 1.08 V, 85 C, wcs | 7.76 | 5.85 | -9.47 | 4.75 | 371 | 3.56 |
+| ss, 1.08 V, 85 C, bcs | 6.37 | 5.40 | -9.64 | 4.54 | 536 | 4.40 |
+| ss, 1.32 V, -40 C, wcs | 10.38 | 6.80 | -9.18 | 4.61 | 514 | 7.55 |
+| ss, 1.32 V, -40 C, bcs | 8.64 | 6.37 | -9.84 | 4.62 | 791 | 9.47 |
+| ss, 1.32 V, 85 C, wcs | 9.22 | 6.62 | -7.94 | 5.04 | 365 | 6.09 |
+| ss, 1.32 V, 85 C, bcs | 7.71 | 6.15 | -8.17 | 4.91 | 546 | 7.54 |
+| ff, 1.08 V, -40 C, wcs | 9.64 | 6.61 | -11.03 | 6.41 | 556 | 5.54 |
+| ff, 1.08 V, -40 C, bcs | 7.80 | 6.09 | -11.99 | 5.87 | 790 | 6.89 |
+| ff, 1.08 V, 85 C, wcs | 7.70 | 6.03 | -12.39 | 8.21 | 684 | 4.61 |
+| ff, 1.08 V, 85 C, bcs | 6.04 | 5.46 | -12.82 | 7.04 | 897 | 5.66 |
+| ff, 1.32 V, -40 C, wcs | 10.95 | 7.43 | -8.86 | 6.81 | 546 | 9.46 |
+| ff, 1.32 V, -40 C, bcs | 9.04 | 6.90 | -9.72 | 6.36 | 805 | 11.77 |
+| ff, 1.32 V, 85 C, wcs | 9.45 | 7.11 | -8.65 | 8.00 | 670 | 7.55 |
+| ff, 1.32 V, 85 C, bcs | 7.77 | 6.54 | -9.11 | 7.43 | 856 | 9.29 |
+
+Every binding row holds at every crossing.  The least gain is 6.04 dB at ff,
+1.08 V, 85 C, best-case passives (the locked ff_hot); hot with worst-case
+passives, where the IF pole is lowest (365 and 371 MHz at ss, design review R20),
+keeps 7.70 dB or more.  The step reaches 7.43 dB at ff, 1.32 V, -40 C,
+worst-case passives (the locked ff_cold); the headroom is least at the locked
+ss_cold.  Power is a row at tt only; at the crossings it reaches 11.8 mW at ff,
+1.32 V, -40 C, best-case passives, where Rset's current is highest.  The stretch
+row op_i1_ratio leaves its 9 to 11 band at the two hot ff crossings with
+worst-case passives (11.31 at 1.08 V, 11.04 at 1.32 V); it gates nothing, the
+gain there holds, and the cause was not looked into.  No crossing added a project row.
+
 ## Design failures: cause and fix
 
-Each entry is a failure seen in simulation while the first circuit was built, with
-its cause and fix.  Runs are schematic, at the corner named, by `signoff sim
-signoff/madder.toml BENCH --corner C` or by the same decks on a modified copy of
-the blocks (the attempt's change named in the entry).
+Each entry is a failure seen in simulation or in the layout's checks, with its
+cause and fix.  Runs are `signoff sim signoff/madder.toml BENCH --corner C`
+(schematic unless said) or the same decks on a modified copy of the blocks (the
+attempt's change named in the entry).
+
 
 1. **Gain 4.1 dB at tt with 40 um switches** (mix, tt).  The 0.3 V peak
    differential LO did not steer a pair of 40 um / 0.13 um switches at 1.1 mA each
    (gm/I about 7 /V, strong inversion): conversion efficiency about 0.69.  Fix: 120 um
    a switch (two 60 um halves), near weak inversion: 6.2 dB at tt (swept 30, 40,
    60 and 80 um halves: 5.2, 5.8, 6.4, 6.7 dB).  The tail capacitance this adds is
-   the cost; the tail stays at 0.39 V or more at tt.  The tail capacitance has
-   not yet been measured against its 0.3 pF budget (madder-downmix: architecture
-   and budgets, Blocks); that check stays open.
+   the cost (entry 12).
 2. **Power 8.4 mW at tt** (mix, tt).  The sink leg copied 0.4 Iref into Mrs, and the
    sinks are twenty Mrs each: 2 mA a sink, not 1 mA.  Fix: Mc at a fifth of Mref
    (0.2 Iref): 6.2 mW.
@@ -50,15 +212,13 @@ the blocks (the attempt's change named in the entry).
      40 ohm splits the margin between the two rows.  R2 at w 2 um (2.46 mm long)
      hung its plate capacitance on outp and outn and moved the high range's P1dB
      by 0.5 dB; at w 0.5 um it is 620 um long.
-   The project's row p1db_headroom asks for 3 dB at every corner; the README's
-   table gives the figures of the whole run.
+   These sizes were those of the first circuit; entries 8 to 10 moved them.
 4. **p1db not settled** (p1db, tt).  With 40 ns a step the settling window
    (0 to 20 ns) held the LO's start-up: 0.8 dB between the windows.  Fix: 60 ns a
    step, the settling window 20 to 40 ns: under 0.03 dB.
 5. **The range loop in the p1db deck ran once** (p1db, tt).  `if $range eq lo` in
    ngspice's control language compares vectors, not words, and found no vector
    `lo`.  Fix: a numeric flag.
-
 6. **Buffer sinks at 1.2 mA, not 1 mA** (mix, tt).  The sinks were drawn in 8
    fingers of 10 um while their diode Mrs is one finger of 4 um; at the same L
    the kit's current per um depends on the finger width, so the sinks were not
@@ -66,29 +226,123 @@ the blocks (the attempt's change named in the entry).
    6.24 mW before, 5.76 mW after (mix, tt), 0.2 mA less a sink; a sink now
    carries 1.046 mA (op of the mix deck, tt).  The followers went to
    60 / 0.5 um at the same time (W L 30 um2, lower gds, Vgs_sf 0.55 V at 1 mA).
+7. **High-range gain under 4 dB at hot corners at 1.08 V** (design review R9;
+   the first circuit gave 3.55 dB at ss, 1.08 V, 85 C, best-case passives).
+   RL 20% higher gave 4.60 dB at ss_hot and 3.98 dB at ff_hot (mix, schematic
+   with the estimated wire loads), short of the 4.7 dB we aimed for; M1 1.5
+   times wider gave 5.03 and 5.07 dB.  Fix: M1 as ten units of
+   30 um (was 15 um) with Mref to match, the pair's halves 90 um (was 60 um,
+   +0.4 dB), and Cc grown to six 30 x 30 um units (8.1 pF, ten times M1's gate
+   capacitance of 0.79 pF at 1.9 GHz).  The schematic sweep's least gain is now
+   6.04 dB, at ff_hot.
+8. **Gain step spread over the corners** (design review R10).  The switched
+   degeneration's share of the step follows gm Rs, so the step moves about 2 dB
+   from ss_hot to ff_cold whatever the split, and the headroom row follows Rs
+   and the high range's gain, not R2.  Intermediate attempts on Rs, R2 and Rr
+   (mix at the five corners and p1db at ss_cold, schematic with the estimated
+   wire loads) gave the step ranges and ss_cold headrooms below.  Their exact
+   sizes were kept only in working copies lost with a machine restart, so only
+   their figures stand here.
+
+   | attempt | step over the five corners (dB) | headroom at ss_cold (dB) |
+   |---|---|---|
+   | 1 | 5.32 to 7.59 | 3.31 |
+   | 2 | 4.81 to 7.12 | 2.40 |
+   | 3 | 5.05 to 7.38 | 2.87 |
+   | 4 | 5.33 to 7.06 | 2.30 |
+   | 5 | 5.62 to 7.53 | 2.78 |
+   | 6 | 5.55 to 7.63 | 3.46 |
+   | 7 | 4.72 to 6.68 | 3.09 |
+   | 8 | 5.14 to 7.22 | 3.45 |
+   | 9 | 4.91 to 6.93 | 3.28 |
+
+   Fix: R2 at 3.7 kohm (was 8.6 kohm), so the load ratio gives about 0.6 dB of
+   the step, and Rs set by entries 9 and 10.
+9. **Low-range P1dB at ff_hot** (schematic sweep, ff, 1.08 V, 85 C, best-case
+   passives, which is the locked ff_hot): -14.14 dBm against -14 dBm.  A stage
+   diagnosis (the p1db deck with outp, outn and g saved, each tone by ngspice's
+   `fourier` over the last IF period; a scratch copy, not kept) put the
+   compression in M1 and the pair (outp - outn over g fell 1.1 dB at -14 dBm,
+   low range) and not in the buffer (0.06 dB).  Attempts, p1db at ff_hot and
+   ss_cold and mix at the five corners, schematic without wire loads:
+   - Rs 28 ohm, Rr 350 ohm: -13.33 dBm at ff_hot, but a 7.50 dB step at ff_cold;
+   - Rr 280 ohm: -13.39 dBm, headroom 3.23 dB at ss_cold;
+   - pair halves 120 um: -15.15 dBm, worse (more tail capacitance);
+   - Rs 26.5 ohm, Rr 280 ohm: -12.83 dBm, step 5.20 to 7.14 dB, headroom
+     3.33 dB: kept until entry 10;
+   - Rr 300 ohm: -13.72 dBm.
+10. **The extraction broke the headroom row at ss_cold** (with Rs 26.5 ohm, Rr
+    280 ohm; `signoff sim signoff/madder.toml mix p1db offset noise iip3 op` on
+    the extraction at commit fd8b886): 2.88 dB against 3 dB, where the
+    schematic gave 3.33 dB.  The same stage diagnosis, extracted against
+    schematic at ss_cold, showed the gate swing 0.3 dB lower for the same
+    source power in both ranges (g's 41 fF to vss), the high range compressing
+    about 0.1 dB later and the low range about 0.05 dB sooner for the same
+    gate swing.  Attempts (schematic: headroom at ss_cold, step at ff_cold,
+    P1dB low at ff_hot):
+    - Rs 28.5 ohm: 3.46 dB, 7.46 dB, -12.16 dBm;
+    - Rr 315 ohm: 3.45 dB, 7.19 dB, -13.39 dBm;
+    - Rs 28 ohm, Rr 300 ohm: 3.50 dB, 7.40 dB, -12.61 dBm.
+
+    Each buys only 0.1 to 0.2 dB of headroom, and every gain in headroom costs
+    step at ff_cold, so the schematic can no longer keep both margins that we
+    aimed for (step at most 7.2 dB, headroom at least 3 dB with room for the
+    extraction).  Fix: Rs 28 ohm and Rr 315 ohm together.  On the extraction
+    (`signoff sim signoff/madder.toml p1db --corner ss_cold,ff_hot` and mix at
+    the five corners, commit 2f42c2b) the headroom is 3.10 dB at ss_cold, P1dB
+    low -12.42 dBm at ff_hot and the step 5.25 to 7.32 dB: every row holds, with
+    the step's margin at ff_cold spent first (schematic 7.43 dB).
+11. **Layout slips** (Magic's DRC, signoff's drc and lvs of the drawn mixer or
+    of one region).
+    - Rppd.d at the heads of every rppd: the EXTBlock that layout/extblock.py
+      adds stopped 0.53 um past PolyRes, 0.10 um over the poly heads.  Fix:
+      0.61 um.
+    - Labels: inside the madder namespace `label` resolved to madder::label
+      itself.  Fix: magic::label and magic::port.
+    - The planted fault mref_short_l, drawn at 0.13 um, left Mref's straps at
+      the 0.68 um finger pitch of 0.3 um (20 Magic errors, M2.a and M2.b, and an
+      LVS miss).  Fix: Mref's pitch follows its L.
+    - Lengthening Rs moved its vss strap onto the vbs line (LVS: vbs joined to
+      vss).  Fix: vbs down the region's right edge at x 176 um.
+    - The generator's snake rsil extracts as one broken device (l 1.635 mm,
+      w -8.9 um).  Fix: every resistor drawn as straight segments (Layout).
+    - A TopMetal1 tab across the gap between two MIM units (MIM.e), and a
+      TopVia1 enclosure.  Fix: the tab kept clear of the gaps.
+    - The pair's first cut hung 63 fF a side between tail and outp, outn.  Fix:
+      gates contacted at the bottom only and drains out on Metal1: 30 fF.
+12. **Tail capacitance over its 0.3 pF budget.**  A scratch deck (an AC current
+    into the tail at 1.9 GHz with the LO balanced at 0.95 V, tt) gave 0.82 pF on
+    the extraction and 0.65 pF on the schematic, with 42 mS into the switches'
+    sources.  The budget was set before the pair and M1 grew for the gain at hot
+    corners (entries 1 and 7); the pole at the tail is now near 8 GHz and costs
+    about 0.24 dB at 1.9 GHz.  Not mended: a smaller pair loses more gain than
+    the tail costs, and every row holds.
 
 ## The gain chain, per corner (hand table)
 
-Gconv = (2/pi) eta gm |RL || rds || 1/(jwC)| A_sf.  Iref, I1 and the gain are from
-the mix bench of the whole `signoff run` that the README's table of results names;
-gm/I, V_R, RL (= 2 V_R / I1), the frozen path gain H (outp over the gate at 100 MHz,
-LO frozen at lop 1.1 V, lon 0.8 V), its pole fp and A_sf (ifp over outp at 100 MHz)
-are from the op bench (`signoff sim signoff/madder.toml op --corner C`, 2026-12-24,
-on the same circuit); eta = gain / ((2/pi) H A_sf).  All are schematic figures,
-high range, simulated at every corner rather than estimated.
+Gconv = (2/pi) eta H A_sf, with H = gm |RL || rds || 1/(jwC)| the frozen path
+gain (outp over the gate at 100 MHz, LO frozen at lop 1.1 V, lon 0.8 V) and
+A_sf the buffer's gain (ifp over outp), from the op bench on the extraction
+(`signoff sim signoff/madder.toml mix p1db offset noise iip3 op` at commit
+fd8b886, high range; `signoff run` does not run the op bench, since no row
+reads it).  Rs and Rr act in the low range only, so that run's high range is
+the circuit of the CI run.  gm/I, V_R and RL (= 2 V_R / I1) come from the same
+bench, the gain from the mix bench of the same run; eta = gain / ((2/pi) H
+A_sf).
 
-| corner | Iref (uA) | I1 (mA) | RL (ohm) | gm/I (/V) | V_R (V) | fp (MHz) | H | eta | A_sf | gain (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 244 | 2.37 | 254 | 9.7 | 0.302 | 502 | 4.84 | 0.81 | 0.795 | 5.96 |
-| ss_cold | 203 | 1.85 | 229 | 12.1 | 0.215 | 500 | 4.63 | 0.84 | 0.801 | 5.92 |
-| ss_hot | 154 | 1.51 | 341 | 10.0 | 0.258 | 345 | 4.14 | 0.87 | 0.776 | 5.01 |
-| ff_cold | 407 | 3.91 | 174 | 9.3 | 0.342 | 796 | 5.26 | 0.74 | 0.811 | 6.02 |
-| ff_hot | 296 | 3.01 | 259 | 7.8 | 0.388 | 662 | 3.60 | 0.99 | 0.783 | 5.00 |
+| corner | I1 (mA) | RL (ohm) | gm/I (/V) | V_R (V) | fp (MHz) | H | A_sf | gain (dB) | eta |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.57 | 254 | 11.0 | 0.326 | 477 | 5.86 | 0.784 | 8.64 | 0.93 |
+| ss_cold | 1.96 | 229 | 14.1 | 0.224 | 469 | 6.23 | 0.792 | 8.59 | 0.86 |
+| ss_hot | 2.07 | 259 | 10.3 | 0.267 | 482 | 4.72 | 0.761 | 6.16 | 0.89 |
+| ff_cold | 3.32 | 229 | 11.8 | 0.381 | 500 | 7.24 | 0.807 | 10.87 | 0.94 |
+| ff_hot | 2.61 | 259 | 9.6 | 0.338 | 819 | 2.59 | 0.735 | 5.98 | 1.64 |
 
-eta near 1 at ff_hot says that the frozen state itself is not fully steered there
-(H falls to 3.6), not that the pair switches ideally.  The binding corners for the
-gain are ss_hot and ff_hot (5.0 dB against the 4 dB row), not ss_cold: at ss_cold
-gm/I rises to 12 /V and makes up for the smaller V_R.
+At ff_hot the frozen state itself is not fully steered (H falls to about 2.6
+with the LO frozen at 0.3 V differential), so eta passes 1 there: it carries
+the steering that the frozen LO misses, not a loss.  The factors behind eta
+(incomplete switching, the tail's loss at 1.9 GHz) come with the model (design
+review R14).
 
 ## The buffer and the offset budget
 
@@ -113,27 +367,36 @@ kit's figure), a pair of devices sqrt(2) times one:
 | pair, loads, M1 | - | - | blocked by Cap, Can | 0 |
 | sum (root of squares) | | | | 1.41 |
 
-The 20-seed run (the offset bench of the whole `signoff run` that the README's
-table of results names, schematic) gave sigma 0.99 mV, samples from -1.76 to
-+1.57 mV, mean -0.05 mV, and mean plus and minus three sigma from -3.01 to
-+2.91 mV against the 20 mV limit.
-The hand sum is about 40% above the run; the cause of the difference was not
-looked into (a 20-seed sigma itself spreads about 16%), and the hand figure is
-kept as the budget since it is the larger.
-  The kit's 2 nm sigma(L) is 0.4% of
-the followers' and sinks' 0.5 um and was not added by hand.
+The 20-seed runs at tt gave sigma 1.38 mV on the schematic (`signoff sim
+signoff/madder.toml offset noise iip3 --schematic` at commit 2f42c2b, samples
+from -2.47 to +2.47 mV, mean plus and minus three sigma from -4.48 to +3.78 mV)
+and sigma 1.40 mV (mean plus and minus three sigma from -4.15 to +4.24 mV) on the extraction (the CI run), against the 20 mV limit.  The
+hand sum is close to both; a 20-seed sigma itself spreads about 16%.  The kit's
+2 nm sigma(L) is 0.4% of the followers' and sinks' 0.5 um and was not added by
+hand.
 
 ## Noise and linearity at tt
 
-Figures from the whole `signoff run` that the README's table of results names.
+Figures from the CI run, on the extraction.
 
-- Noise: nf_ssb_db 9.71 dB (an estimate: the LO frozen at 16 phases, the output
+- Noise: nf_ssb_db 7.06 dB with the gain at 8.64 dB and output noise of 5.46 nV/sqrt(Hz) at 100 MHz (an estimate: the LO frozen at 16 phases, the output
   noise averaged and referred through the gain of a transient in the same deck,
-  design review R7), the gain 5.96 dB, output noise 5.43 nV/sqrt(Hz) at 100 MHz.
+  design review R7).
   The source noise is taken as that of the 50 ohm source at M1's gate: the input
   is not matched (a high-impedance gate behind Cc), so this is a noise figure
   against a 50 ohm source driving an unmatched input.
-- IIP3, low range: two tones of -25 dBm each, third-order products at -52.6 dBc,
-  iip3_dbm +1.30 dBm (Pin + |IM3|/2).  -25 dBm lies 17 dB under the low range's
-  P1dB at tt; the products' 3:1 slope was not swept, so the figure takes it as
-  given.
+- IIP3, low range: two tones of -25 dBm each, third-order products at -50.0 dBc, iip3_dbm -0.02 dBm (Pin + |IM3|/2).
+  -25 dBm lies about 16 dB under the low range's P1dB at tt; the products' 3:1
+  slope was not swept, so the figure takes it as given (the model's sweeps will
+  check it).
+
+## Stability and start-up
+
+No stability row applies because the mixer holds no feedback loop: M1 is a
+common-source stage into the pair, the loads are resistors, the buffer is a pair
+of source followers into 1 pF, and the bias is a chain of diode-connected
+mirrors (Rset into Mref; Mc into Mp1, Mp2 into Mrs).  No start-up row applies
+either, because Rset feeds Mref straight from vdd, so the bias has a single
+operating point and no zero-current state (it is not self-biased).  The op
+bench, the mix bench's operating point and the p1db bench's settling check run
+at every corner and every crossing without a stall.
