@@ -21,9 +21,9 @@ regions side by side, 180 um high, joined across 12 um channels on Metal3
 The rails run along the bottom (vss) and the top (vdd) of every region on
 Metal1 and Metal2, with a ptap row under vss.  vbs crosses region B on Metal4.
 Every port, and the probed nets g, tail, vbn, outp, outn, gp and gn, is
-labelled in the top cell.  `make layout` prints Magic's DRC count (0); the
-sign-off's drc and lvs of madder_layout.toml pass (46 devices and 8 ports
-match).
+labelled in the top cell.  `make layout` prints Magic's DRC count (0); in the
+CI run the sign-off's drc and lvs of madder_layout.toml pass (46 devices and 8
+ports match).
 
 The rsil generator's snake form extracts as a broken device, so every resistor
 is drawn as straight segments.  The sign-off's LVS does not compare resistor
@@ -59,8 +59,8 @@ copy would have; it raises I1/Iref by about 0.5% in the high range, which the
 capacitance-only extraction does not show.
 
 Extracted capacitance of the wiring (all other nets, from
-build/extracted/madder.spice of `signoff extract signoff/madder.toml`, device
-capacitances not included) against the estimated wire loads that the
+build/extracted/madder.spice of `signoff extract signoff/madder.toml` at commit
+2f42c2b, device capacitances not included) against the estimated wire loads that the
 schematic held before the layout:
 
 | net | extracted (fF) | to vss (fF) | estimate (fF) |
@@ -311,12 +311,23 @@ attempt's change named in the entry).
     - The pair's first cut hung 63 fF a side between tail and outp, outn.  Fix:
       gates contacted at the bottom only and drains out on Metal1: 30 fF.
 12. **Tail capacitance over its 0.3 pF budget.**  A scratch deck (an AC current
-    into the tail at 1.9 GHz with the LO balanced at 0.95 V, tt) gave 0.82 pF on
-    the extraction and 0.65 pF on the schematic, with 42 mS into the switches'
+    into the tail at 1.9 GHz with the LO balanced at 0.95 V, tt, commit fd8b886)
+    gave 0.82 pF on the extraction and 0.65 pF on the schematic, with 42 mS into the switches'
     sources.  The budget was set before the pair and M1 grew for the gain at hot
     corners (entries 1 and 7); the pole at the tail is now near 8 GHz and costs
     about 0.24 dB at 1.9 GHz.  Not mended: a smaller pair loses more gain than
     the tail costs, and every row holds.
+13. **p1db timed out in CI on the extraction** (the first `.ci/run` at commit
+    2f42c2b): the extraction has 285 MOS fingers against the schematic's 25
+    devices, and the bench's 32 transients took about 26 minutes a corner on
+    one core (a single extracted run at tt), past the sign-off's 30 minute
+    default under CI's load.  Every p1db row gave no value, so the run failed.
+    Fix: the p1db bench's time-out at 120 minutes in signoff/madder.toml; the
+    next CI run (commit f7e408d) passed.
+14. **R2's comment gave 1.9 kohm** where the schematic's rsil 0.5 x 275 um is
+    3.7 kohm (the extracted segments 3.75 kohm, ngspice at tt).  Only the
+    comment was wrong; the figures of the runs are of the 3.7 kohm resistor.
+    Fix: the comment, and the load ratio's share of the step stated as 0.6 dB.
 
 ## The gain chain, per corner (hand table)
 
@@ -349,8 +360,8 @@ review R14).
 The buffer is AC-coupled: Cap and Can (2 pF) into the follower gates, held at
 vdd through Rgp and Rgn (rppd, 39 kohm at tt), so no DC offset of the pair or
 the loads reaches ifp - ifn; only the followers and the sinks do (design review
-R4).  Operating point at tt (high range, LO at its common mode: an ngspice op of
-a working copy of the mix deck with the device probes printed, 2026-12-24, not
+R4).  Operating point at tt (high range, LO at its common mode, schematic: an
+ngspice op of a working copy of the mix deck with the device probes printed, 2026-12-24, not
 kept): follower Vgs 0.549 V, gm/I 7.97 /V; sink current 1.046 mA, gm/I 8.96 /V.
 The same run printed the junction areas that the kit's model computed, so they
 are present: source area 3.98 um2 for a unit of M1, 12.9 um2 for a pair half,
