@@ -3,7 +3,7 @@
 The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
 every row judged on the layout's capacitance extraction at the five locked
 corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
-`.ci/run` on a clean clone at commit f7e408d (2026-12-25), whose table
+`.ci/run` on a clean clone at commit 98083f7 (2026-12-25), whose table
 stands in the README.
 
 ## Layout
