@@ -1,0 +1,31 @@
+madder model bench: conversion with the LO running, the mix bench's tones
+* prf (W, available from 50 ohm) comes from the bench; LO 1.8 GHz, 0.15 V peak a side
+* through 50 ohm, common mode 0.95 V; rng through 1 kohm, high range then low range;
+* 1 pF on each IF output.  The same deck runs the transistors and the model.
+Vdd vdd 0 {vdd}
+Vrf rfs 0 sin(0 {sqrt(8*50*prf)} 1.9e9)
+Rrf rfs rf 50
+Vlop lops 0 sin(0.95 0.15 1.8e9)
+Vlon lons 0 sin(0.95 -0.15 1.8e9)
+Rlop lops lop 50
+Rlon lons lon 50
+Vrng rngs 0 {vdd}
+Rrng rngs rng 1k
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Xdut vdd 0 rf lop lon rng ifp ifn madder
+.control
+save xdut.g ifp ifn
+foreach rv 1 0
+  if $rv = 0
+    alter vrng dc = 0
+    set range = lo
+  else
+    set range = hi
+  end
+  tran 5p 60n 0 5p
+  let vg = v(xdut.g)
+  write conv_{$range}.raw vg ifp ifn
+end
+.endc
+.end

@@ -1,0 +1,6 @@
+* madder: the behavioural model in place of the transistors
+* g is the model's gate voltage (tg V(rf)), for the benches that read V(g)
+.subckt madder vdd vss rf lop lon rng ifp ifn
+N1 vdd vss rf lop lon rng ifp ifn madder_va
+Eg g vss rf vss {tg}
+.ends madder
