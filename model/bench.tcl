@@ -18,7 +18,7 @@ namespace eval bench {
     variable p_fit 1e-6
     variable p_mix 1e-7
     # the levels deck's powers (W) and read windows: the last 10 RF periods of each 10 ns
-    variable levels {1e-7 1e-5 2.512e-5 6.310e-5 1.585e-4}
+    variable levels {1e-7 1e-5 2.512e-5 6.310e-5 1.585e-4 3.981e-4}
     variable period [expr {1 / 1.9e9}]
     # load fit band: above the buffer's AC corner, up to twice the pole
     variable load_band {20e6 1e9}
@@ -174,7 +174,8 @@ proc bench::main {} {
         set zlf($r) [expr {1 / [fit::mag [fit::interp $fl $yre 100e6] [fit::interp $fl $yim 100e6]]}]
         set z19 [expr {1 / [fit::mag [fit::interp $fl $yre 1.9e9] [fit::interp $fl $yim 1.9e9]]}]
 
-        # gm: the drains' sum over the gate, over the load a side
+        # gm: the drains' sum over the gate, over the load a side; its fall at 1.9 GHz is the
+        # loss in M1 and at the tail
         set ac [fit::columns [file join $dir acrf_$r.txt]]
         set fa [dict get $ac scale]
         set h {}
@@ -182,7 +183,7 @@ proc bench::main {} {
             lappend h [expr {[fit::mag $sr $si] / [fit::mag $gr $gi]}]
         }
         set gm($r) [expr {[fit::interp $fa $h 100e6] / $zlf($r)}]
-        set tail_loss($r) [expr {[fit::interp $fa $h 1.9e9] / $z19 / $gm($r)}]
+        set rf_loss($r) [expr {[fit::interp $fa $h 1.9e9] / $z19 / $gm($r)}]
         if {$r eq "hi"} {
             set vg19 [list [fit::interp $fa [dict get $ac g_re] 1.9e9] [fit::interp $fa [dict get $ac g_im] 1.9e9]]
             set vrf19 [list [fit::interp $fa [dict get $ac rf_re] 1.9e9] [fit::interp $fa [dict get $ac rf_im] 1.9e9]]
@@ -213,8 +214,9 @@ proc bench::main {} {
             incr i
         }
         puts $log "levels $r: gate amplitudes $amps, gain ratios $ratios"
+        # no compression beyond the reading's noise (about 0.2%) leaves g3 at zero
         set alpha($r) [fit::cubic $amps $ratios]
-        set g3($r) [expr {4.0 / 3.0 * $gm($r) * $alpha($r)}]
+        set g3($r) [expr {4.0 / 3.0 * $gm($r) * max(0.0, $alpha($r))}]
 
         # bias: M1's current from the loads' DC drops (replica resistors), LO balanced;
         # R2 is taken from vdd, its switch's drop left out
@@ -256,7 +258,7 @@ proc bench::main {} {
 
     # hand formula (2/pi) gm |Z| A_b and the losses the runs name
     set hand [expr {20 * log10(2 / $pi * $gm(hi) * $zlf(hi) * $ab(hi))}]
-    set tl_db [expr {20 * log10($tail_loss(hi))}]
+    set tl_db [expr {20 * log10($rf_loss(hi))}]
     set static_db [expr {$m1(hi) - $hand}]
 
     lappend out gain_err_db [expr {$gmod(hi) - $gtr(hi)}] \
@@ -265,7 +267,7 @@ proc bench::main {} {
         model_gain_lo_db $gmod(lo) trans_gain_lo_db $gtr(lo) \
         step_err_db [expr {($gmod(hi) - $gmod(lo)) - ($gtr(hi) - $gtr(lo))}]
     lappend out gm_hi_ms [expr {$gm(hi) * 1e3}] gm_lo_ms [expr {$gm(lo) * 1e3}] \
-        g3_hi_a_v3 $g3(hi) g3_lo_a_v3 $g3(lo) \
+        g3_hi_a_v3 $g3(hi) g3_lo_a_v3 $g3(lo) alpha_hi_v2 $alpha(hi) alpha_lo_v2 $alpha(lo) \
         vl_hi_mv [expr {$vl(hi) * 1e3}] vl_lo_mv [expr {$vl(lo) * 1e3}] \
         vl_rms_hi $rms(hi) \
         k_hi $k(hi) k_lo $k(lo) \
@@ -278,7 +280,7 @@ proc bench::main {} {
         vr_hi_v [expr {$i1(hi) * $rl(hi) / 2}] \
         vcm_v $vcm vos_mv [expr {$vos * 1e3}] tg $tg cin_ff [expr {$cin * 1e15}] \
         gin_us [expr {$gin * 1e6}]
-    lappend out hand_gain_db $hand tail_loss_db $tl_db static_switch_db $static_db \
+    lappend out hand_gain_db $hand rf_loss_db $tl_db static_switch_db $static_db \
         dynamic_db [expr {20 * log10($k(hi)) - $tl_db}] \
         k_fit_gain_db $tf(hi)
     return $out

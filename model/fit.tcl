@@ -157,8 +157,9 @@ proc fit::load {fs yre yim fmin fmax} {
 # r = 1 - (3/4) (g3 / gm) A^2, so 1 - r = alpha A^2 with alpha = (3/4) g3 / gm.
 # Least squares through the origin over every level but the first (the
 # reference) that compresses less than hi (as 1 - r); a slight expansion at a
-# middle level stays in, weighted by A^4 like the rest.  Returns alpha (1/V^2);
-# fewer than two such levels, or no net compression, is an error.
+# level stays in, weighted by A^4 like the rest.  Returns alpha (1/V^2), which
+# is zero or negative where no level compresses beyond the reading's noise;
+# fewer than two such levels is an error.
 proc fit::cubic {amps ratios {hi 0.3}} {
     set n 0
     set sxy 0.0
@@ -174,11 +175,7 @@ proc fit::cubic {amps ratios {hi 0.3}} {
     if {$n < 2} {
         error "cubic fit: $n levels compress less than [expr {100 * $hi}] %"
     }
-    set alpha [expr {$sxy / $sxx}]
-    if {!($alpha > 0)} {
-        error "cubic fit: no compression (alpha $alpha per V^2)"
-    }
-    return $alpha
+    return [expr {$sxy / $sxx}]
 }
 
 # First frequency, going up, at which ys rises through level; log-linear

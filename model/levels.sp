@@ -1,11 +1,11 @@
 madder model bench: RF level steps with the LO held balanced, for the cubic term
-* 1.9 GHz from 50 ohm at -40, -20, -16, -12 and -8 dBm, 10 ns a level; each level is read
+* 1.9 GHz from 50 ohm at -40, -20, -16, -12, -8 and -4 dBm, 10 ns a level; each level is read
 * over its last 10 RF periods.  LO at 0.95 V on both sides through 50 ohm.
-.param p1 = 1e-7 p2 = 1e-5 p3 = 2.512e-5 p4 = 6.310e-5 p5 = 1.585e-4
+.param p1 = 1e-7 p2 = 1e-5 p3 = 2.512e-5 p4 = 6.310e-5 p5 = 1.585e-4 p6 = 3.981e-4
 Vdd vdd 0 {vdd}
 Vamp amp 0 pwl(0 {sqrt(400*p1)} 10n {sqrt(400*p1)} 10.05n {sqrt(400*p2)} 20n {sqrt(400*p2)}
 + 20.05n {sqrt(400*p3)} 30n {sqrt(400*p3)} 30.05n {sqrt(400*p4)} 40n {sqrt(400*p4)}
-+ 40.05n {sqrt(400*p5)} 50n {sqrt(400*p5)})
++ 40.05n {sqrt(400*p5)} 50n {sqrt(400*p5)} 50.05n {sqrt(400*p6)} 60n {sqrt(400*p6)})
 Brf rfs 0 v = v(amp) * sin(2 * pi * 1.9e9 * time)
 Rrf rfs rf 50
 Vlop lop 0 0.95
@@ -24,7 +24,7 @@ foreach rv 1 0
   else
     set range = hi
   end
-  tran 5p 50n 0 5p
+  tran 5p 60n 0 5p
   let vg = v(xdut.g)
   let outs = v(xdut.outp) + v(xdut.outn)
   write levels_{$range}.raw vg outs

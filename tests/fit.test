@@ -65,9 +65,9 @@ test fit-3.2 {cubic: a level past 30% compression is left out} -body {
     near [fit::cubic [concat $amps 0.5] [concat $rs 0.6]] 1.5 1e-9
 } -result 1
 
-test fit-3.3 {cubic: a flat gain is no compression, an error} -body {
-    fit::cubic $amps {1 1 1 1 1}
-} -returnCodes error -match glob -result {cubic fit: no compression*}
+test fit-3.3 {cubic: a flat gain gives alpha 0, a slight expansion a negative alpha} -body {
+    list [fit::cubic $amps {1 1 1 1 1}] [expr {[fit::cubic $amps {1 1.002 1.002 1.002 1.002}] < 0}]
+} -result {0.0 1}
 
 test fit-3.4 {cubic: every level past 30% compression leaves too few, an error} -body {
     fit::cubic $amps {1 0.6 0.5 0.4 0.3}

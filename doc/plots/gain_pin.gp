@@ -1,7 +1,9 @@
 # Conversion gain against available RF input power for both ranges, drawn into gain_pin.png by make plots.
+# The model's sweep as lines; the p1db bench's steps on the extraction (trans) as points.
 
 if (!exists("data")) data = "build/model/pin.csv"
 if (!exists("out")) out = "doc/plots/gain_pin.png"
+if (!exists("trans")) trans = "build/model/pin_trans.csv"
 
 set datafile separator comma
 set datafile columnheaders
@@ -37,13 +39,22 @@ set xtics 5
 set mxtics 5
 set grid
 set key bottom left
+set yrange [-8:12]
 
 do for [i = 1:2] {
     if (p1db[i] == p1db[i]) {
-        set label i sprintf("P1dB %.1f dBm", p1db[i]) at p1db[i], g1db[i] \
+        set label i sprintf("model P1dB %.1f dBm", p1db[i]) at p1db[i], g1db[i] \
             point pointtype 7 pointsize 1 lc rgb "black" offset char -1, -1 right
     }
 }
 
-plot data using "pin_dbm":"gain_hi_db" with lines lw 2 lc rgb "#1f5fa8" title "high range", \
-     data using "pin_dbm":"gain_lo_db" with lines lw 2 lc rgb "#c0392b" title "low range"
+undefine STATS_*
+stats trans using "gain_hi_db" nooutput
+if (!exists("STATS_records") || STATS_records < 2) {
+    exit error sprintf("%s is missing, empty or without a gain_hi_db column", trans)
+}
+
+plot data using "pin_dbm":"gain_hi_db" with lines lw 2 lc rgb "#1f5fa8" title "high range, model", \
+     data using "pin_dbm":"gain_lo_db" with lines lw 2 lc rgb "#c0392b" title "low range, model", \
+     trans using "pin_dbm":"gain_hi_db" with points pt 7 ps 0.8 lc rgb "#1f5fa8" title "high range, transistors", \
+     trans using "pin_dbm":"gain_lo_db" with points pt 5 ps 0.8 lc rgb "#c0392b" title "low range, transistors"

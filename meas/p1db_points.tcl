@@ -1,0 +1,23 @@
+# p1db_points.tcl: the p1db bench's gain at each step as CSV, for the datasheet's plot
+#   tclsh meas/p1db_points.tcl RUNDIR > points.csv
+# RUNDIR holds one corner's p1db run (both ranges' raw files).
+
+source [file join [file dirname [file normalize [info script]]] post_p1db.tcl]
+
+lassign $argv dir
+if {$dir eq ""} {
+    puts stderr "usage: tclsh meas/p1db_points.tcl RUNDIR"
+    exit 2
+}
+if {[catch {
+    foreach r {hi lo} {
+        set g($r) [lindex [post_p1db::range $dir $r] 2]
+    }
+} msg]} {
+    puts stderr "p1db points: $msg"
+    exit 1
+}
+puts "pin_dbm,gain_hi_db,gain_lo_db"
+foreach p $post_p1db::powers hi $g(hi) lo $g(lo) {
+    puts [format "%d,%.4f,%.4f" $p $hi $lo]
+}

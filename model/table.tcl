@@ -1,0 +1,85 @@
+# table.tcl: Markdown tables of the model bench's figures, one column a corner
+#   tclsh model/table.tcl LOG...
+# Each LOG is a model bench's command.log (spec/model/CORNER/command.log of a
+# signoff run); the corner is the name of its folder.
+
+set sections {
+    "Agreement" {
+        model_gain_db {model gain, high range (dB)} %.2f
+        trans_gain_db {transistor gain, high range (dB)} %.2f
+        gain_err_db {model less transistors, high range (dB)} %+.3f
+        model_gain_lo_db {model gain, low range (dB)} %.2f
+        trans_gain_lo_db {transistor gain, low range (dB)} %.2f
+        gain_lo_err_db {model less transistors, low range (dB)} %+.3f
+    }
+    "Fitted parameters" {
+        gm_hi_ms {gm, high range (mS)} %.1f
+        gm_lo_ms {gm, low range (mS)} %.1f
+        g3_hi_a_v3 {g3, high range (A/V^3)} %.4f
+        g3_lo_a_v3 {g3, low range (A/V^3)} %.4f
+        vl_hi_mv {VL, high range (mV)} %.0f
+        vl_lo_mv {VL, low range (mV)} %.0f
+        k_hi {k, high range} %.3f
+        k_lo {k, low range} %.3f
+        r_hi_ohm {R, high range (ohm)} %.0f
+        r_lo_ohm {R, low range (ohm)} %.0f
+        c_pf {C (pF)} %.3f
+        fp_hi_mhz {IF pole, high range (MHz)} %.0f
+        ab {A_b at 100 MHz} %.3f
+        fhp_mhz {AC coupling corner (MHz)} %.2f
+        i1_hi_ma {I1, high range (mA)} %.2f
+        i1_lo_ma {I1, low range (mA)} %.2f
+        idd_hi_ma {supply current, high range (mA)} %.2f
+        idd_lo_ma {supply current, low range (mA)} %.2f
+        tg {gate over rf at 1.9 GHz} %.3f
+        cin_ff {input capacitance at rf (fF)} %.0f
+        vcm_v {IF common mode (V)} %.3f
+        vos_mv {IF offset, no mismatch (mV)} %.3f
+    }
+    "Gain chain (design review R14)" {
+        rds_hi_ohm {pair's rds in R (ohm)} %.0f
+        hand_gain_db {(2/pi) gm abs(Z) A_b (dB)} %.2f
+        rf_loss_db {M1 and the tail at 1.9 GHz (dB)} %+.2f
+        static_switch_db {static tanh switching (dB)} %+.2f
+        dynamic_db {rest of k: running LO (dB)} %+.2f
+        trans_gain_db {transistors (dB)} %.2f
+    }
+}
+
+set corners {}
+foreach log $argv {
+    set corner [file tail [file dirname $log]]
+    if {![file exists $log]} {
+        puts stderr "model table: $log: missing"
+        exit 1
+    }
+    set f [open $log r]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            set fig($corner,$name) $value
+        }
+    }
+    close $f
+    lappend corners $corner
+}
+if {![llength $corners]} {
+    puts stderr "usage: tclsh model/table.tcl LOG..."
+    exit 2
+}
+foreach {title rows} $sections {
+    puts "**$title**\n"
+    puts "| | [join $corners { | }] |"
+    puts "|---[string repeat |--- [llength $corners]]|"
+    foreach {name label fmt} $rows {
+        set cells {}
+        foreach c $corners {
+            if {![info exists fig($c,$name)]} {
+                puts stderr "model table: no $name at $c"
+                exit 1
+            }
+            lappend cells [format $fmt $fig($c,$name)]
+        }
+        puts "| $label | [join $cells { | }] |"
+    }
+    puts ""
+}

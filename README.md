@@ -6,6 +6,8 @@ IF.  A static range pin trades conversion gain for input compression headroom,
 and the IF offset is small enough, untrimmed, for a DC-coupled IF chain.  It is
 hand-written SPICE in five blocks on the kit's devices, drawn as one layout
 (361 x 180 um) in Magic, and every row is judged on that layout's extraction.
+A Verilog-A model (model/) is fitted to the extraction at every corner.  The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -94,10 +96,17 @@ On a fresh machine with the tools below:
     make check    # the layout, the tcltest suite, then `signoff run` on each configuration in signoff/
 
 `make layout` draws the mixer into build/layout/ and prints Magic's DRC count;
-`make test` runs the tcltest suite alone; `make bench BENCH=p1db CORNER=ss_cold`
-runs one bench at one corner; `make table` writes the results table from the last
-`signoff run signoff/madder.toml`.  `.ci/run` installs what it uses and calls
-`make check`.
+`make model` compiles the Verilog-A model; `make test` runs the tcltest suite
+alone; `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner;
+`make table` writes the results tables of this file and of the datasheet from
+the last `signoff run signoff/madder.toml`.  `.ci/run` installs what it uses and
+calls `make check`.
+
+For the datasheet, outside CI: `make card` fits the model to the extraction at
+tt and writes model/madder_tt.spice; `make sweeps` runs the long sweeps on that
+card; `make corners` runs the mix bench at every corner for power and the LO at
+the IF output; `make plots` draws doc/plots/*.png (it needs gnuplot, Debian's
+gnuplot-nox, and the build folders of the runs above).
 
 ## Interface
 
@@ -115,8 +124,9 @@ gate (1.9 GHz); input power is the available power of the 50 ohm source.
 ## Tools
 
 ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (0.3.0), Magic
-(8.3) with the kit's magicrc, a Python with KLayout's module (`$PYTHON_EXE`,
-for layout/extblock.py), tclsh 8.6 with tcllib and tcltest, GNU make, and
+(8.3) with the kit's magicrc, OpenVAF (for the model), a Python with KLayout's
+module (`$PYTHON_EXE`, for layout/extblock.py and the layout plot), tclsh 8.6
+with tcllib and tcltest, GNU make, gnuplot for `make plots` only, and
 `signoff`, the project's sign-off command, which the project needs:
 `signoff run signoff/madder.toml` extracts the layout, simulates every bench at
 every corner on the extraction and holds each figure to the specification;
@@ -130,8 +140,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 design/ one block a file and the top (madder.spice); layout/ the Magic script
 that draws the mixer and the EXTBlock step for its GDS; benches/ ngspice decks;
 meas/ the Tcl measurement (raw-file reader, single-bin DFT, post scripts);
-signoff/ the two configurations, the locked copy of the specification's limits
-and the pending list; tests/ the tcltest suite (all.tcl), its inputs (cases/)
-and the planted faults (faults/); doc/ the design notes and the design-review
-record.  The model (model/) and the datasheet are not built yet;
-signoff/pending lists them.
+model/ the Verilog-A model, its bench (bench.tcl with its decks and fits), the
+sweeps and the fitted card; signoff/ the two configurations, the locked copy of
+the specification's limits and the pending list; tests/ the tcltest suite
+(all.tcl), its inputs (cases/) and the planted faults (faults/); doc/ the
+datasheet and its plots (plots/, with their generators), the model's
+description, the design notes and the design-review record.
