@@ -156,7 +156,7 @@ record or a document is in the wrong form.
      - high
      - Every parameter from runs of the whole extracted mixer through its ports
        and the labelled nets g, tail, outp, outn, ifp and ifn, with an AC
-       current into outp and outn for the load (doc/model.md)
+       current into outp and outn for the load (The behavioural model, How the bench fits it)
      - model_gain at every corner in the CI run
    * - R18
      - A static tanh fit cannot carry the loss at 1.9 GHz

@@ -7,29 +7,29 @@ module madder(vdd, vss, rf, lop, lon, rng, ifp, ifn);
     electrical vdd, vss, rf, lop, lon, rng, ifp, ifn;
     electrical outp, outn, slow;
 
-    // defaults: the extracted mixer at tt, fitted by the model bench
-    parameter real gin    = 0.0     from [0:inf);   // S, input conductance at rf
-    parameter real cin    = 1e-12   from [0:inf);   // F, input capacitance at rf
-    parameter real tg     = 1.0     from (0:inf);   // 1, gate voltage over rf voltage at 1.9 GHz
-    parameter real gm_hi  = 30e-3   from (0:inf);   // S, M1 transconductance, high range
-    parameter real gm_lo  = 10e-3   from (0:inf);   // S, degenerated M1, low range
-    parameter real g3_hi  = 0.1     from [0:inf);   // A/V^3, cubic term, high range
-    parameter real g3_lo  = 0.01    from [0:inf);   // A/V^3, cubic term, low range
-    parameter real i1_hi  = 2.5e-3  from (0:inf);   // A, M1 drain current, high range
-    parameter real i1_lo  = 2.8e-3  from (0:inf);   // A, M1 drain current, low range
-    parameter real idd_hi = 5.0e-3  from (0:inf);   // A, supply current, high range
-    parameter real idd_lo = 5.0e-3  from (0:inf);   // A, supply current, low range
-    parameter real vl     = 0.1     from (0:inf);   // V, LO steering voltage (tanh)
-    parameter real k_hi   = 0.8     from (0:inf);   // 1, conversion loss, high range
-    parameter real k_lo   = 0.8     from (0:inf);   // 1, conversion loss, low range
-    parameter real r_hi   = 250     from (0:inf);   // ohm, load a side, high range
-    parameter real r_lo   = 230     from (0:inf);   // ohm, load a side, low range
-    parameter real c      = 1.3e-12 from [0:inf);   // F, IF pole capacitance a side
-    parameter real ab     = 0.78    from (0:inf);   // 1, buffer gain at 100 MHz
-    parameter real fhp    = 3e6     from (0:inf);   // Hz, buffer AC coupling corner
-    parameter real vcm    = 0.65    from (-inf:inf); // V, IF output common mode
-    parameter real vos    = 0.0     from (-inf:inf); // V, IF output offset
-    parameter real vrng   = 0.02    from (0:inf);   // V, width of the range pin's threshold
+    // defaults: the tt card (model/madder_tt.spice), rounded; a card sets every one
+    parameter real gin    = 0.47e-3  from [0:inf);   // S, input conductance at rf
+    parameter real cin    = 0.83e-12 from [0:inf);   // F, input capacitance at rf
+    parameter real tg     = 0.90     from (0:inf);   // 1, gate voltage over rf voltage at 1.9 GHz
+    parameter real gm_hi  = 38.6e-3  from (0:inf);   // S, M1 transconductance, high range
+    parameter real gm_lo  = 19.4e-3  from (0:inf);   // S, degenerated M1, low range
+    parameter real g3_hi  = 0.064    from [0:inf);   // A/V^3, cubic term, high range
+    parameter real g3_lo  = 0.044    from [0:inf);   // A/V^3, cubic term, low range
+    parameter real i1_hi  = 2.57e-3  from (0:inf);   // A, M1 drain current, high range
+    parameter real i1_lo  = 2.58e-3  from (0:inf);   // A, M1 drain current, low range
+    parameter real idd_hi = 5.23e-3  from (0:inf);   // A, supply current, high range
+    parameter real idd_lo = 4.90e-3  from (0:inf);   // A, supply current, low range
+    parameter real vl     = 0.175    from (0:inf);   // V, LO steering voltage (tanh)
+    parameter real k_hi   = 0.894    from (0:inf);   // 1, conversion loss, high range
+    parameter real k_lo   = 0.888    from (0:inf);   // 1, conversion loss, low range
+    parameter real r_hi   = 185      from (0:inf);   // ohm, load a side, high range
+    parameter real r_lo   = 179      from (0:inf);   // ohm, load a side, low range
+    parameter real c      = 1.49e-12 from [0:inf);   // F, IF pole capacitance a side
+    parameter real ab     = 0.807    from (0:inf);   // 1, buffer gain at 100 MHz
+    parameter real fhp    = 1.88e6   from (0:inf);   // Hz, buffer AC coupling corner
+    parameter real vcm    = 0.641    from (-inf:inf); // V, IF output common mode
+    parameter real vos    = 0.0      from (-inf:inf); // V, IF output offset
+    parameter real vrng   = 0.02     from (0:inf);   // V, width of the range pin's threshold
 
     real high, gm, g3, i1, idd, k, r, vg, it, steer, vout, vif;
 
