@@ -122,6 +122,23 @@ proc meas::load {dir name {plotname ""}} {
     return [raw::read [file join $dir $name] $plotname]
 }
 
+# Figures a post script or command printed to a log, as a dict name -> value;
+# each must be a finite number.
+proc meas::figures {path} {
+    if {![file exists $path]} {
+        error "$path: missing"
+    }
+    set f [open $path r]
+    set d [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set d $name [finite $value "$path: $name"]
+        }
+    }
+    close $f
+    return $d
+}
+
 # P1dB from a table of input powers (ascending, dBm) and gains (dB): the first
 # crossing of g0 - 1 dB going up in power, g0 the gain at the first power,
 # interpolated linearly between the last step at or above g0 - 1 dB and the

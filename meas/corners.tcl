@@ -9,21 +9,6 @@
 package require csv
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc figures {path} {
-    if {![file exists $path]} {
-        error "$path: missing"
-    }
-    set f [open $path r]
-    set d [dict create]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set d $name [meas::finite $value "$path: $name"]
-        }
-    }
-    close $f
-    return $d
-}
-
 proc need {d key what} {
     if {![dict exists $d $key]} {
         error "no $what"
@@ -66,7 +51,7 @@ if {[catch {
     foreach c $corners {
         set dir [file join $rundir $c spec mix $c]
         set log [file join $dir post.log]
-        set d [figures $log]
+        set d [meas::figures $log]
         set row [list $c]
         foreach name {gain_hi_db power_mw power_lo_mw} {
             lappend row [format %.2f [need $d $name "$name in $log"]]

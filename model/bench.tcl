@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root meas common.tcl]
 source [file join $here fit.tcl]
+source [file join $here spice.tcl]
 
 namespace eval bench {
     variable pi [expr {acos(-1.0)}]
@@ -55,35 +56,6 @@ proc bench::spiceinit {dir header osdi} {
     close $f
 }
 
-# Write and run one deck: the body's title line, the cells, extra lines, then
-# the rest of the body.  A non-zero exit or an error line in the log fails.
-proc bench::run {dir name body cells {extra {}}} {
-    set f [open $body r]
-    set lines [split [read $f] \n]
-    close $f
-    set deck [list [lindex $lines 0]]
-    foreach c $cells {
-        lappend deck ".include $c"
-    }
-    lappend deck {*}$extra {*}[lrange $lines 1 end]
-    set f [open [file join $dir $name.sp] w]
-    puts $f [join $deck \n]
-    close $f
-    set log [file join $dir $name.log]
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} msg]
-    set f [open $log r]
-    set text [read $f]
-    close $f
-    if {$rc} {
-        error "ngspice $name failed ($log): [string trim $msg]"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
-            error "ngspice $name: $line ($log)"
-        }
-    }
-}
-
 # Conversion gain of a conv deck's raw file, settled over its last two windows.
 proc bench::gain {dir name} {
     variable settle_db
@@ -125,13 +97,13 @@ proc bench::main {} {
     set trans [list $header $netlist]
 
     # transistors: LO held, then the level steps, then conversion at two levels
-    run $dir dcac [file join $here dcac.sp] $trans
-    run $dir levels [file join $here levels.sp] $trans
-    run $dir conv_fit [file join $here conv.sp] $trans [list ".param prf = $p_fit"]
+    spice::run $dir dcac [file join $here dcac.sp] $trans
+    spice::run $dir levels [file join $here levels.sp] $trans
+    spice::run $dir conv_fit [file join $here conv.sp] $trans [list ".param prf = $p_fit"]
     foreach r {hi lo} {
         file rename -force [file join $dir conv_$r.raw] [file join $dir trans_fit_$r.raw]
     }
-    run $dir conv_mix [file join $here conv.sp] $trans [list ".param prf = $p_mix"]
+    spice::run $dir conv_mix [file join $here conv.sp] $trans [list ".param prf = $p_mix"]
     foreach r {hi lo} {
         file rename -force [file join $dir conv_$r.raw] [file join $dir trans_mix_$r.raw]
     }
@@ -242,7 +214,7 @@ proc bench::main {} {
     close $log
     set cards [list $header [file join $dir card.spice] [file join $here madder_model.spice]]
     card [file join $dir card.spice] $params
-    run $dir model_fit [file join $here conv.sp] $cards [list ".param prf = $p_fit"]
+    spice::run $dir model_fit [file join $here conv.sp] $cards [list ".param prf = $p_fit"]
     foreach r {hi lo} {
         set m1($r) [gain $dir conv_$r.raw]
         set tf($r) [gain $dir trans_fit_$r.raw]
@@ -250,7 +222,7 @@ proc bench::main {} {
         dict set params k_$r $k($r)
     }
     card [file join $dir card.spice] $params
-    run $dir model_mix [file join $here conv.sp] $cards [list ".param prf = $p_mix"]
+    spice::run $dir model_mix [file join $here conv.sp] $cards [list ".param prf = $p_mix"]
     foreach r {hi lo} {
         set gmod($r) [gain $dir conv_$r.raw]
         set gtr($r) [gain $dir trans_mix_$r.raw]

@@ -6,36 +6,15 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root meas common.tcl]
-source [file join $here fit.tcl]
+source [file join $here spice.tcl]
 
-namespace eval sweep {
-    variable pi [expr {acos(-1.0)}]
-}
+namespace eval sweep {}
 
-# Write a deck from a body: its title, the typical corner, the model, extra
-# lines, and the body less its own .include and the lines that extra replaces.
+# A deck on the model at the typical corner: the body less its own .include
+# and the lines that extra replaces (drop).
 proc sweep::deck {dir name body card extra {drop {}}} {
-    global root here
-    set f [open $body r]
-    set lines [split [read $f] \n]
-    close $f
-    set deck [list [lindex $lines 0] ".temp 27" ".param vdd = 1.2" ".include $card" \
-        ".include [file join $here madder_model.spice]" {*}$extra]
-    foreach line [lrange $lines 1 end] {
-        if {[string match ".include*" $line]} continue
-        set skip 0
-        foreach d $drop {
-            if {[string match $d $line]} {set skip 1}
-        }
-        if {!$skip} {lappend deck $line}
-    }
-    set f [open [file join $dir $name.sp] w]
-    puts $f [join $deck \n]
-    close $f
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} msg]
-    if {$rc} {
-        error "ngspice $name failed ([file join $dir $name.log])"
-    }
+    spice::run $dir $name $body [list $card [file join $::here madder_model.spice]] \
+        [linsert $extra 0 ".temp 27" ".param vdd = 1.2"] [linsert $drop 0 ".include*"]
 }
 
 proc sweep::init {dir} {

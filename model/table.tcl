@@ -46,20 +46,18 @@ set sections {
     }
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas common.tcl]
+
 set corners {}
 foreach log $argv {
     set corner [file tail [file dirname $log]]
-    if {![file exists $log]} {
-        puts stderr "model table: $log: missing"
+    if {[catch {meas::figures $log} d]} {
+        puts stderr "model table: $d"
         exit 1
     }
-    set f [open $log r]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            set fig($corner,$name) $value
-        }
+    dict for {name value} $d {
+        set fig($corner,$name) $value
     }
-    close $f
     lappend corners $corner
 }
 if {![llength $corners]} {

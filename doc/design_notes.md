@@ -346,7 +346,8 @@ attempt's change named in the entry).
     catch.  Fix: a level at -4 dBm, where the high range compresses by about
     13% (schematic, ss_cold), least squares over every level below 30%
     compression, and g3 = 0 where the slope shows no compression.  The model's
-    pole under the fault then read 138 MHz (tt) to 165 MHz (ff_hot).
+    pole under the fault then read 125 MHz (ss_cold) to 165 MHz (ff_hot) in
+    the CI run.
 17. **The model's compression is M1's alone** (`make sweeps` at tt, against
     the p1db bench of the CI run).  The transistors compress much earlier.
     The likely cause, not isolated by a run, is at the drains, where the IF
