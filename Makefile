@@ -1,6 +1,6 @@
 # madder-downmix: build, simulate and check.
 #   make layout  draw the mixer in Magic (build/layout/), print Magic's DRC count
-#   make sim     the layout, then the mix bench at the typical corner on its extraction
+#   make sim     the layout and the model, then the mix bench at the typical corner on the extraction
 #   make test    the tcltest suite of the Tcl measurement code
 #   make model   compile the behavioural model (build/model/madder.osdi)
 #   make check   the layout, the model, the tests, then `signoff run` on each configuration in signoff/
@@ -41,7 +41,7 @@ build/model/madder.osdi: model/madder.va
 	mkdir -p build/model
 	openvaf model/madder.va -o $@
 
-sim: layout
+sim: layout model
 	signoff sim signoff/madder.toml mix --corner tt
 
 bench: layout model

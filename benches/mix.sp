@@ -2,6 +2,8 @@ madder mix bench: conversion gain in both ranges, power and operating point
 * -40 dBm at 1.9 GHz from 50 ohm (EMF amplitude sqrt(8 x 50 x P) = 6.32 mV),
 * LO 1.8 GHz, 0.15 V peak a side through 50 ohm a side, common mode 0.95 V;
 * rng through 1 kohm, high range (vdd) then low range (vss); 1 pF on each IF output.
+* Each range is its own transient from its own operating point: 10 ns to settle, then
+* the post's two 10 ns windows.  tmax 20 ps keeps both gains within 0.02 dB of 5 ps.
 .include $ROOT/design/madder.spice
 .param arf = {sqrt(8*50*1e-7)}
 Vdd vdd 0 {vdd}
@@ -27,7 +29,7 @@ Iset 0 nset 100u
 XRsetrep nset 0 0 rsil w=2e-6 l=81.4e-6 b=9
 .control
 save vdd ifp ifn xdut.g xdut.tail xdut.outp xdut.outn xdut.vbn i(vdd) nrl nr2 nset
-tran 5p 60n 0 5p
+tran 20p 30n 0 20p
 let vg = v(xdut.g)
 let tail = v(xdut.tail)
 let outp = v(xdut.outp)
@@ -37,7 +39,7 @@ let i1 = (2*v(vdd) - outp - outn)/(v(nrl)/100u)
 let iref = (v(vdd) - v(xdut.vbn))/(v(nset)/100u)
 write mix_hi.raw vdd ifp ifn vg tail outp outn idd i1 iref
 alter vrng dc=0
-tran 5p 60n 0 5p
+tran 20p 30n 0 20p
 let vg = v(xdut.g)
 let tail = v(xdut.tail)
 let outp = v(xdut.outp)

@@ -5,7 +5,7 @@ madder noise bench: single-sideband noise figure, high range (an estimate)
 * gives the output noise density of v(ifp, ifn) at 100 MHz with the RF source as input.  The
 * post averages the 16 output noise powers and refers them to the input through the
 * conversion gain of a transient run in this deck, as the mix bench's high range (-40 dBm
-* at 1.9 GHz, 60 ns, tmax 5 ps).  The kit's rsil and rppd are noisy in .noise: alone at
+* at 1.9 GHz, 30 ns, tmax 20 ps).  The kit's rsil and rppd are noisy in .noise: alone at
 * 27 C, the load's rsil (w 2 um, l 72 um) gave 2.05 nV/sqrt(Hz), 4kTR of 254 ohm, and the
 * buffer's rppd (w 0.5 um, l 77 um) 25.4 nV/sqrt(Hz), 4kTR of 39 kohm.
 .include $ROOT/design/madder.spice
@@ -36,7 +36,7 @@ end
 alter vlop dc = 0.95
 alter vlon dc = 0.95
 save ifp ifn xdut.g
-tran 5p 60n 0 5p
+tran 20p 30n 0 20p
 let vg = v(xdut.g)
 write noise_gain.raw ifp ifn vg
 .endc

@@ -14,8 +14,8 @@ namespace eval meas {
     variable f_lo 1.8e9
     variable f_if 100e6
     # Measurement window at the end of a transient, and the settling window
-    # is the one just before it: two common periods each.
-    variable span 20e-9
+    # is the one just before it: one common period each.
+    variable span 10e-9
 }
 
 # Folder of the run, from SIGNOFF_DIR.
@@ -140,12 +140,14 @@ proc meas::figures {path} {
 }
 
 # P1dB from a table of input powers (ascending, dBm) and gains (dB): the first
-# crossing of g0 - 1 dB going up in power, g0 the gain at the first power,
-# interpolated linearly between the last step at or above g0 - 1 dB and the
-# first step below it.  A gain that first rises (expansion) and then falls
-# still gives its first downward crossing.  Returns {p1db index}, index being
-# the first step at or past the crossing.  No crossing is an error.
-proc meas::p1db_cross {powers gains} {
+# crossing of g0 - 1 dB going up in power, g0 the gain at the first power (the
+# reference), interpolated linearly between the last step at or above g0 - 1 dB
+# and the first step below it.  A gain that first rises (expansion) and then
+# falls still gives its first downward crossing.  Returns {p1db index}, index
+# being the first step at or past the crossing.  No crossing is an error, and
+# so is a crossing that is not bracketed by steps of at most step dB: one
+# between the reference and the first step after it, or one in a wider gap.
+proc meas::p1db_cross {powers gains {step 1.0}} {
     set n [llength $powers]
     if {$n != [llength $gains]} {
         error "P1dB: [llength $powers] powers but [llength $gains] gains"
@@ -165,6 +167,13 @@ proc meas::p1db_cross {powers gains} {
             set pa [lindex $powers [expr {$i - 1}]]
             set ga [lindex $gains [expr {$i - 1}]]
             set pb [lindex $powers $i]
+            if {$i == 1} {
+                error [format "P1dB: the gain at the first step (%g dBm) is already %.3f dB below the reference at %g dBm: the crossing lies before the first step" \
+                    $pb [expr {[lindex $gains 0] - $g}] [lindex $powers 0]]
+            }
+            if {$pb - $pa > $step * (1 + 1e-9)} {
+                error [format "P1dB: the crossing lies between %g and %g dBm, a gap wider than the %g dB step" $pa $pb $step]
+            }
             set p [expr {$pa + ($thr - $ga) * ($pb - $pa) / ($g - $ga)}]
             set at [expr {$ga == $thr ? $i - 1 : $i}]
             return [list $p $at]

@@ -4,7 +4,7 @@
 # RUNDIR/CORNER/spec/mix/CORNER holds one `signoff sim ... mix` run a corner
 # (post.log and the raw files).  Prints two Markdown tables: the rows of the
 # sign-off run by corner, then power and the LO at the IF output (1.8 GHz in
-# ifp - ifn over the last 20 ns) in both ranges.
+# ifp - ifn over the last 10 ns) in both ranges.
 
 package require csv
 source [file join [file dirname [file normalize [info script]]] common.tcl]

@@ -3,7 +3,7 @@
 # Run after the mix bench as  tclsh meas/post_mix.tcl  with SIGNOFF_DIR set.
 # Reads mix_hi.raw and mix_lo.raw (transient) with vectors time, ifp, ifn, vg,
 # vdd, idd (supply current, positive into the chip), tail, outp, outn, i1,
-# iref; every one must be present.  Figures over the last 20 ns:
+# iref; every one must be present.  Figures over the last 10 ns:
 #   gain_hi_db, gain_lo_db  20 log10 |IF (ifp - ifn) at 100 MHz| / |vg at 1.9 GHz|
 #   step_db                 gain_hi_db - gain_lo_db
 #   power_mw, power_lo_mw   mean of vdd * idd, high and low range
@@ -17,7 +17,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval post_mix {
-    # Largest change of either range's gain between the last 20 ns window and
+    # Largest change of either range's gain between the last 10 ns window and
     # the one before it: well below the 1.5 dB half-width of the step's limits.
     variable settle_db 0.05
     variable vectors {time ifp ifn vg vdd idd tail outp outn i1 iref}

@@ -21,7 +21,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval post_noise {
-    # Largest change of the gain between the last 20 ns window and the one
+    # Largest change of the gain between the last 10 ns window and the one
     # before it, as in post_mix.
     variable settle_db 0.05
     variable phases 16

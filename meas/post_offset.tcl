@@ -2,12 +2,12 @@
 #
 # Run after the offset bench as  tclsh meas/post_offset.tcl  with SIGNOFF_DIR
 # set.  Reads offset.raw (transient; vectors time, ifp, ifn).
-#   vos_mv   mean of ifp - ifn over the last 20 ns (36 LO periods), mV
+#   vos_mv   mean of ifp - ifn over the last 10 ns (18 LO periods), mV
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval post_offset {
-    # Largest change of the offset between the last 20 ns window and the one
+    # Largest change of the offset between the last 10 ns window and the one
     # before it: a four-hundredth of the 20 mV limit.
     variable settle_mv 0.05
 }

@@ -2,7 +2,7 @@
 # corner, then runs model and transistors with the mix bench's tones.
 #
 # Run by signoff as a command bench (cell madder) from the project's root:
-#   tclsh model/bench.tcl
+#   tclsh model/bench.tcl [ifresp]
 # with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
 # Needs build/model/madder.osdi (make model).  Prints "name = number" lines;
 # any failed run, unreadable output or unconverged fit exits 1.
@@ -18,6 +18,13 @@ namespace eval bench {
     # k from -30 dBm, compared at the mix bench's -40 dBm
     variable p_fit 1e-6
     variable p_mix 1e-7
+    # the drains' cubic from its compression at one strong level a range, checked
+    # at another, each range's below the weakest corner's P1dB there
+    variable p_comp {hi 1.259e-5 lo 6.310e-5}
+    variable p_check {hi 7.943e-6 lo 3.981e-5}
+    variable gd3_guess {hi 1e-3 lo 1e-3}
+    variable comp_tol_db 0.005
+    variable k_tol_db 0.001
     # the levels deck's powers (W) and read windows: the last 10 RF periods of each 10 ns
     variable levels {1e-7 1e-5 2.512e-5 6.310e-5 1.585e-4 3.981e-4}
     variable period [expr {1 / 1.9e9}]
@@ -76,13 +83,67 @@ proc bench::card {path params} {
     close $f
 }
 
+# Model gains (dB) at the available powers {hi P lo P}, from the card of params.
+proc bench::model_gains {dir name params powers} {
+    global here
+    variable header
+    card [file join $dir card.spice] $params
+    spice::run $dir $name [file join $here conv.sp] \
+        [list $header [file join $dir card.spice] [file join $here madder_model.spice]] \
+        [list ".param prf_hi = [dict get $powers hi]" ".param prf_lo = [dict get $powers lo]"]
+    return [list hi [gain $dir conv_hi.raw] lo [gain $dir conv_lo.raw]]
+}
+
+# k of each range so that the model's gain at -30 dBm is the transistors' (target,
+# {hi dB lo dB}); the drains' cubic makes the gain less than proportional to k,
+# so k is refined until it agrees.  Returns params with k set.
+proc bench::match_k {dir params target} {
+    variable p_fit
+    variable k_tol_db
+    for {set i 0} {$i < 12} {incr i} {
+        set g [model_gains $dir model_k $params [list hi $p_fit lo $p_fit]]
+        set worst 0.0
+        foreach r {hi lo} {
+            set miss [expr {[dict get $target $r] - [dict get $g $r]}]
+            set worst [expr {max($worst, abs($miss))}]
+            dict set params k_$r [expr {[dict get $params k_$r] * pow(10, $miss / 20)}]
+        }
+        if {$worst <= $k_tol_db} {
+            return $params
+        }
+    }
+    error "k did not converge: the model's gain at -30 dBm is still $worst dB off"
+}
+
+# The model's compression (dB, -30 dBm less the strong level) less the
+# transistors', each range, for the drains' cubic gd3s {hi lo}, k matched first.
+proc bench::comp_miss {dir params target trans_comp gd3s} {
+    variable p_comp
+    lassign $gd3s gh gl
+    dict set params gd3_hi $gh
+    dict set params gd3_lo $gl
+    set params [match_k $dir $params $target]
+    set g [model_gains $dir model_comp $params $p_comp]
+    set miss {}
+    foreach r {hi lo} {
+        set c [expr {[dict get $target $r] - [dict get $g $r]}]
+        lappend miss [expr {$c - [dict get $trans_comp $r]}]
+    }
+    return $miss
+}
+
 proc bench::main {} {
     variable pi
     variable p_fit
     variable p_mix
+    variable p_comp
+    variable p_check
+    variable gd3_guess
+    variable comp_tol_db
     variable levels
     variable period
     variable load_band
+    variable header
     global root here
 
     set header [env SIGNOFF_HEADER]
@@ -96,16 +157,16 @@ proc bench::main {} {
     spiceinit $dir $header $osdi
     set trans [list $header $netlist]
 
-    # transistors: LO held, then the level steps, then conversion at two levels
+    # transistors: LO held, then the level steps, then conversion at four levels
     spice::run $dir dcac [file join $here dcac.sp] $trans
     spice::run $dir levels [file join $here levels.sp] $trans
-    spice::run $dir conv_fit [file join $here conv.sp] $trans [list ".param prf = $p_fit"]
-    foreach r {hi lo} {
-        file rename -force [file join $dir conv_$r.raw] [file join $dir trans_fit_$r.raw]
-    }
-    spice::run $dir conv_mix [file join $here conv.sp] $trans [list ".param prf = $p_mix"]
-    foreach r {hi lo} {
-        file rename -force [file join $dir conv_$r.raw] [file join $dir trans_mix_$r.raw]
+    foreach name {fit mix comp check} powers [list [list hi $p_fit lo $p_fit] \
+            [list hi $p_mix lo $p_mix] $p_comp $p_check] {
+        spice::run $dir conv_$name [file join $here conv.sp] $trans \
+            [list ".param prf_hi = [dict get $powers hi]" ".param prf_lo = [dict get $powers lo]"]
+        foreach r {hi lo} {
+            file rename -force [file join $dir conv_$r.raw] [file join $dir trans_${name}_$r.raw]
+        }
     }
 
     set out {}
@@ -205,27 +266,45 @@ proc bench::main {} {
         }
     }
 
-    # the model with k = 1 at the fitting level, then k, then at the mix bench's level
+    # the model with k = 1 and no drains' cubic at the fitting level
     set params [dict create gin $gin cin $cin tg $tg \
-        gm_hi $gm(hi) gm_lo $gm(lo) g3_hi $g3(hi) g3_lo $g3(lo) \
+        gm_hi $gm(hi) gm_lo $gm(lo) g3_hi $g3(hi) g3_lo $g3(lo) gd3_hi 0.0 gd3_lo 0.0 \
         i1_hi $i1(hi) i1_lo $i1(lo) idd_hi $idd(hi) idd_lo $idd(lo) \
         vl [expr {($vl(hi) + $vl(lo)) / 2}] k_hi 1.0 k_lo 1.0 r_hi $rl(hi) r_lo $rl(lo) \
         c $c(hi) ab $ab(hi) fhp $fhp(hi) vcm $vcm vos $vos]
     close $log
-    set cards [list $header [file join $dir card.spice] [file join $here madder_model.spice]]
-    card [file join $dir card.spice] $params
-    spice::run $dir model_fit [file join $here conv.sp] $cards [list ".param prf = $p_fit"]
+    set static [model_gains $dir model_fit $params [list hi $p_fit lo $p_fit]]
     foreach r {hi lo} {
-        set m1($r) [gain $dir conv_$r.raw]
+        set m1($r) [dict get $static $r]
         set tf($r) [gain $dir trans_fit_$r.raw]
-        set k($r) [expr {pow(10, ($tf($r) - $m1($r)) / 20)}]
-        dict set params k_$r $k($r)
+        set tc($r) [gain $dir trans_comp_$r.raw]
+        set comp($r) [expr {$tf($r) - $tc($r)}]
+        set k0($r) [expr {pow(10, ($tf($r) - $m1($r)) / 20)}]
+        dict set params k_$r $k0($r)
+    }
+
+    # drains' cubic: the model's compression at the strong level matched to the
+    # transistors', with k refitted for each trial; then k last, with the cubic in
+    set target [list hi $tf(hi) lo $tf(lo)]
+    set gd3 [fit::roots [list bench::comp_miss $dir $params $target [array get comp]] \
+        [list [dict get $gd3_guess hi] [dict get $gd3_guess lo]] $comp_tol_db]
+    dict set params gd3_hi [lindex $gd3 0]
+    dict set params gd3_lo [lindex $gd3 1]
+    set params [match_k $dir $params $target]
+    foreach r {hi lo} {
+        set k($r) [dict get $params k_$r]
     }
     card [file join $dir card.spice] $params
-    spice::run $dir model_mix [file join $here conv.sp] $cards [list ".param prf = $p_mix"]
+
+    # the model against the transistors at the mix bench's level and the check level
+    set mm [model_gains $dir model_mix $params [list hi $p_mix lo $p_mix]]
+    set mc [model_gains $dir model_check $params $p_check]
     foreach r {hi lo} {
-        set gmod($r) [gain $dir conv_$r.raw]
+        set gmod($r) [dict get $mm $r]
         set gtr($r) [gain $dir trans_mix_$r.raw]
+        set cmod($r) [dict get $mc $r]
+        set ctr($r) [gain $dir trans_check_$r.raw]
+        set cerr($r) [expr {$cmod($r) - $ctr($r)}]
     }
 
     # hand formula (2/pi) gm |Z| A_b and the losses the runs name
@@ -237,9 +316,16 @@ proc bench::main {} {
         model_gain_db $gmod(hi) trans_gain_db $gtr(hi) \
         gain_lo_err_db [expr {$gmod(lo) - $gtr(lo)}] \
         model_gain_lo_db $gmod(lo) trans_gain_lo_db $gtr(lo) \
-        step_err_db [expr {($gmod(hi) - $gmod(lo)) - ($gtr(hi) - $gtr(lo))}]
+        step_err_db [expr {($gmod(hi) - $gmod(lo)) - ($gtr(hi) - $gtr(lo))}] \
+        strong_err_db [fit::worst $cerr(hi) $cerr(lo)] \
+        strong_err_hi_db $cerr(hi) strong_err_lo_db $cerr(lo) \
+        model_strong_hi_db $cmod(hi) trans_strong_hi_db $ctr(hi) \
+        model_strong_lo_db $cmod(lo) trans_strong_lo_db $ctr(lo) \
+        comp_hi_db $comp(hi) comp_lo_db $comp(lo)
     lappend out gm_hi_ms [expr {$gm(hi) * 1e3}] gm_lo_ms [expr {$gm(lo) * 1e3}] \
         g3_hi_a_v3 $g3(hi) g3_lo_a_v3 $g3(lo) alpha_hi_v2 $alpha(hi) alpha_lo_v2 $alpha(lo) \
+        gd3_hi_a_v3 [dict get $params gd3_hi] gd3_lo_a_v3 [dict get $params gd3_lo] \
+        k0_hi $k0(hi) k0_lo $k0(lo) \
         vl_hi_mv [expr {$vl(hi) * 1e3}] vl_lo_mv [expr {$vl(lo) * 1e3}] \
         vl_rms_hi $rms(hi) \
         k_hi $k(hi) k_lo $k(lo) \
@@ -253,12 +339,49 @@ proc bench::main {} {
         vcm_v $vcm vos_mv [expr {$vos * 1e3}] tg $tg cin_ff [expr {$cin * 1e15}] \
         gin_us [expr {$gin * 1e6}]
     lappend out hand_gain_db $hand rf_loss_db $tl_db static_switch_db $static_db \
-        dynamic_db [expr {20 * log10($k(hi)) - $tl_db}] \
+        dynamic_db [expr {20 * log10($k0(hi)) - $tl_db}] \
         k_fit_gain_db $tf(hi)
     return $out
 }
 
-if {[catch {bench::main} out]} {
+# The transistors' conversion gain against IF at -40 dBm, both ranges, for the
+# model's IF response (tclsh model/bench.tcl ifresp): run outside CI.  The RF
+# sits at 1.8 GHz plus the IF, each window holds whole periods of every tone,
+# and the settling time covers the buffer's AC coupling at the lower IFs.
+proc bench::ifresp {} {
+    global root here
+    set header [env SIGNOFF_HEADER]
+    set dir [env SIGNOFF_DIR]
+    spiceinit $dir $header [file join $root build model madder.osdi]
+    set trans [list $header [env SIGNOFF_NETLIST]]
+    set rows [list "f_mhz,gain_hi_db,gain_lo_db"]
+    set out {}
+    foreach {fif win} {20 50e-9 50 20e-9 100 10e-9 200 10e-9 300 10e-9 400 10e-9} {
+        set frf [expr {1.8e9 + $fif * 1e6}]
+        set settle [expr {max(10e-9, 250e-9 * 20 / $fif)}]
+        set tstop [expr {$settle + 2 * $win}]
+        spice::run $dir ifresp_$fif [file join $here ifresp.sp] $trans \
+            [list ".param frf = $frf" ".csparam tstop = $tstop"]
+        set row $fif
+        foreach r {hi lo} {
+            set d [meas::load $dir ifresp_$r.raw]
+            lassign [meas::windows [raw::vector $d time] $win] t0 t1 s0 s1
+            set g [dict get [meas::gain $d $t0 $t1 $frf [expr {$fif * 1e6}]] gain_db]
+            set b [dict get [meas::gain $d $s0 $s1 $frf [expr {$fif * 1e6}]] gain_db]
+            meas::settled "gain at $fif MHz, range $r" $g $b 0.02 dB
+            append row [format ",%.4f" $g]
+            lappend out gain_${r}_${fif}_db $g
+        }
+        lappend rows $row
+    }
+    set f [open [file join $dir ifresp_trans.csv] w]
+    puts $f [join $rows \n]
+    close $f
+    return $out
+}
+
+set mode [expr {[lindex $argv 0] eq "ifresp" ? "ifresp" : "main"}]
+if {[catch {bench::$mode} out]} {
     puts stderr "model bench: $out"
     exit 1
 }

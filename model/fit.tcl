@@ -193,3 +193,89 @@ proc fit::rising {fs ys level} {
     }
     error "no rise through $level between [lindex $fs 0] and [lindex $fs end] Hz"
 }
+# Roots of independent increasing functions f_i(x) over x >= 0, solved side
+# by side: cmd takes a list of x (one a function) and returns the list of
+# f_i(x_i).  A function already at or above zero at x = 0 keeps x = 0.  The
+# others start at their guess, grow fourfold until f_i turns positive, then
+# close the bracket by regula falsi (Illinois), to |f_i| <= tol.  Returns the
+# list of x.  A bracket not found within maxit calls, a non-finite value or a
+# list of the wrong length is an error.
+proc fit::roots {cmd guesses {tol 0.005} {maxit 30}} {
+    set n [llength $guesses]
+    set calls 0
+    set f0 [Call $cmd [lrepeat $n 0.0] $n]
+    set x {}
+    set state {}
+    foreach g $guesses y $f0 {
+        if {$y >= 0} {
+            lappend x 0.0
+            lappend state done
+        } else {
+            if {!($g > 0)} {
+                error "roots: guess $g must be positive"
+            }
+            lappend x [expr {double($g)}]
+            # lo, f(lo), hi, f(hi), the side kept last (-1 lo, 1 hi, 0 none)
+            lappend state [list 0.0 $y {} {} 0]
+        }
+    }
+    while {[lsearch -exact -not $state done] >= 0} {
+        if {[incr calls] > $maxit} {
+            error "roots: no root within $maxit steps (x $x)"
+        }
+        set f [Call $cmd $x $n]
+        for {set i 0} {$i < $n} {incr i} {
+            set s [lindex $state $i]
+            if {$s eq "done"} continue
+            set xi [lindex $x $i]
+            set yi [lindex $f $i]
+            if {abs($yi) <= $tol} {
+                lset state $i done
+                continue
+            }
+            lassign $s lo flo hi fhi side
+            if {$yi < 0} {
+                set lo $xi
+                set flo $yi
+                if {$side == -1 && $hi ne ""} {set fhi [expr {$fhi / 2}]}
+                set side -1
+            } else {
+                set hi $xi
+                set fhi $yi
+                if {$side == 1} {set flo [expr {$flo / 2}]}
+                set side 1
+            }
+            if {$hi eq ""} {
+                set xn [expr {4 * $xi}]
+            } else {
+                set xn [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
+            }
+            lset x $i $xn
+            lset state $i [list $lo $flo $hi $fhi $side]
+        }
+    }
+    return $x
+}
+
+proc fit::Call {cmd x n} {
+    set y [{*}$cmd $x]
+    if {[llength $y] != $n} {
+        error "roots: [llength $y] values for $n unknowns"
+    }
+    foreach v $y {
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+            error "roots: '$v' is not a finite number"
+        }
+    }
+    return $y
+}
+
+# Of two signed errors, the one farther from zero (the first on a tie).
+proc fit::worst {a b} {
+    foreach v [list $a $b] {
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+            error "worst: '$v' is not a finite number"
+        }
+    }
+    return [expr {abs($b) > abs($a) ? $b : $a}]
+}

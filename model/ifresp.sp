@@ -1,6 +1,7 @@
 madder model sweep: conversion gain against IF frequency
 * frf (Hz) = 1.8 GHz + the IF, at -40 dBm from 50 ohm; tstop and the read window come
-* from the sweep.  LO and loads as in the mix bench; high range, then low range.
+* from the sweep.  LO and loads as in the mix bench; high range, then low range.  The same
+* deck runs the model (model/sweep.tcl) and the transistors (model/bench.tcl ifresp).
 Vdd vdd 0 {vdd}
 Vrf rfs 0 sin(0 {sqrt(8*50*1e-7)} {frf})
 Rrf rfs rf 50
@@ -22,7 +23,7 @@ foreach rv 1 0
   else
     set range = hi
   end
-  tran 10p $&tstop 0 10p
+  tran 20p $&tstop 0 20p
   let vg = v(xdut.g)
   write ifresp_{$range}.raw vg ifp ifn
 end

@@ -24,7 +24,7 @@ foreach rv 1 0
   else
     set range = hi
   end
-  tran 5p 60n 0 5p
+  tran 20p 60n 0 20p
   let vg = v(xdut.g)
   let outs = v(xdut.outp) + v(xdut.outn)
   write levels_{$range}.raw vg outs

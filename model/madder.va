@@ -15,6 +15,8 @@ module madder(vdd, vss, rf, lop, lon, rng, ifp, ifn);
     parameter real gm_lo  = 19.4e-3  from (0:inf);   // S, degenerated M1, low range
     parameter real g3_hi  = 0.064    from [0:inf);   // A/V^3, cubic term, high range
     parameter real g3_lo  = 0.044    from [0:inf);   // A/V^3, cubic term, low range
+    parameter real gd3_hi = 0.0      from [0:inf);   // A/V^3, drains' cubic, high range
+    parameter real gd3_lo = 0.0      from [0:inf);   // A/V^3, drains' cubic, low range
     parameter real i1_hi  = 2.57e-3  from (0:inf);   // A, M1 drain current, high range
     parameter real i1_lo  = 2.58e-3  from (0:inf);   // A, M1 drain current, low range
     parameter real idd_hi = 5.23e-3  from (0:inf);   // A, supply current, high range
@@ -31,13 +33,14 @@ module madder(vdd, vss, rf, lop, lon, rng, ifp, ifn);
     parameter real vos    = 0.0      from (-inf:inf); // V, IF output offset
     parameter real vrng   = 0.02     from (0:inf);   // V, width of the range pin's threshold
 
-    real high, gm, g3, i1, idd, k, r, vg, it, steer, vout, vif;
+    real high, gm, g3, gd3, i1, idd, k, r, vg, it, steer, vd, vout, vif;
 
     analog begin
         // range: rng at vdd is the high range
         high = 0.5 * (1 + tanh((V(rng, vss) - 0.5 * V(vdd, vss)) / vrng));
         gm  = high * gm_hi  + (1 - high) * gm_lo;
         g3  = high * g3_hi  + (1 - high) * g3_lo;
+        gd3 = high * gd3_hi + (1 - high) * gd3_lo;
         i1  = high * i1_hi  + (1 - high) * i1_lo;
         idd = high * idd_hi + (1 - high) * idd_lo;
         k   = high * k_hi   + (1 - high) * k_lo;
@@ -54,6 +57,11 @@ module madder(vdd, vss, rf, lop, lon, rng, ifp, ifn);
         steer = k * tanh(V(lop, lon) / vl);
         I(outp, vss) <+ 0.5 * it * (1 + steer);
         I(outn, vss) <+ 0.5 * it * (1 - steer);
+
+        // drains: the switch on the low drain enters triode and lets the swing
+        // through the tail to the other drain
+        vd = V(outp, outn);
+        I(outp, outn) <+ gd3 * vd * vd * vd;
 
         // loads: R(range) || C a side
         I(vdd, outp) <+ V(vdd, outp) / r + c * ddt(V(vdd, outp));

@@ -32,7 +32,7 @@ proc sweep::pin {dir card} {
     set rows [list "pin_dbm,gain_hi_db,gain_lo_db"]
     for {set p -40} {$p <= 0} {incr p} {
         set w [expr {1e-3 * pow(10, $p / 10.0)}]
-        deck $dir pin [file join $::here conv.sp] $card [list ".param prf = $w"]
+        deck $dir pin [file join $::here conv.sp] $card [list ".param prf_hi = $w" ".param prf_lo = $w"]
         foreach r {hi lo} {
             set d [meas::load $dir conv_$r.raw]
             set t [raw::vector $d time]
@@ -96,7 +96,7 @@ proc sweep::im3 {dir card} {
 # conversion gain against IF frequency, -40 dBm, both ranges
 proc sweep::ifresp {dir card} {
     set rows [list "f_mhz,gain_hi_db,gain_lo_db"]
-    foreach fif {1 2 3 5 10 20 30 50 100 150 200 300 450 600 900 1000} {
+    foreach fif {1 2 3 5 10 20 30 50 100 150 200 300 400 450 600 900 1000} {
         # window: the common period of LO, RF and IF; settle 500 ns for the AC coupling
         set base [expr {1e6 * [Gcd 1800 $fif]}]
         set win [expr {1.0 / $base}]

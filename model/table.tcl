@@ -11,16 +11,28 @@ set sections {
         model_gain_lo_db {model gain, low range (dB)} %.2f
         trans_gain_lo_db {transistor gain, low range (dB)} %.2f
         gain_lo_err_db {model less transistors, low range (dB)} %+.3f
+        model_strong_hi_db {model gain, high range, -21 dBm (dB)} %.2f
+        trans_strong_hi_db {transistor gain, high range, -21 dBm (dB)} %.2f
+        strong_err_hi_db {model less transistors, high range, -21 dBm (dB)} %+.3f
+        model_strong_lo_db {model gain, low range, -14 dBm (dB)} %.2f
+        trans_strong_lo_db {transistor gain, low range, -14 dBm (dB)} %.2f
+        strong_err_lo_db {model less transistors, low range, -14 dBm (dB)} %+.3f
     }
     "Fitted parameters" {
         gm_hi_ms {gm, high range (mS)} %.1f
         gm_lo_ms {gm, low range (mS)} %.1f
         g3_hi_a_v3 {g3, high range (A/V^3)} %.4f
         g3_lo_a_v3 {g3, low range (A/V^3)} %.4f
+        comp_hi_db {transistors' compression, high range, -19 dBm (dB)} %.3f
+        comp_lo_db {transistors' compression, low range, -12 dBm (dB)} %.3f
+        gd3_hi_a_v3 {gd3, high range (A/V^3)} %.5f
+        gd3_lo_a_v3 {gd3, low range (A/V^3)} %.5f
         vl_hi_mv {VL, high range (mV)} %.0f
         vl_lo_mv {VL, low range (mV)} %.0f
         k_hi {k, high range} %.3f
         k_lo {k, low range} %.3f
+        k0_hi {k without the drains' cubic, high range} %.3f
+        k0_lo {k without the drains' cubic, low range} %.3f
         r_hi_ohm {R, high range (ohm)} %.0f
         r_lo_ohm {R, low range (ohm)} %.0f
         c_pf {C (pF)} %.3f

@@ -96,6 +96,52 @@ test fit-4.2 {rising: a level never reached is an error} -body {
     fit::rising $hf $hm 0.9
 } -returnCodes error -match glob -result {no rise through*}
 
+# Drains' cubic: the compression that a cubic of strength x gives at a gate
+# amplitude a, -20 log10(1 - 0.75 x a^2) dB, matched to a target in dB.
+proc compression_miss {amps targets xs} {
+    lmap a $amps t $targets x $xs {expr {-20 * log10(1 - 0.75 * $x * $a * $a) - $t}}
+}
+
+test fit-7.1 {roots: two cubics solved side by side to their known strengths} -body {
+    # 1.5 and 0.4 per V^2 at 0.2 and 0.5 V give these compressions
+    set t1 [expr {-20 * log10(1 - 0.75 * 1.5 * 0.04)}]
+    set t2 [expr {-20 * log10(1 - 0.75 * 0.4 * 0.25)}]
+    lassign [fit::roots [list compression_miss {0.2 0.5} [list $t1 $t2]] {1e-3 1e-3} 1e-6] x1 x2
+    list [expr {abs($x1 / 1.5 - 1) < 1e-3}] [expr {abs($x2 / 0.4 - 1) < 1e-3}]
+} -result {1 1}
+
+test fit-7.2 {roots: a function at or above zero at x = 0 keeps x = 0, the other is solved} -body {
+    lassign [fit::roots [list compression_miss {0.2 0.2} {-0.1 0.2}] {1e-3 1e-3} 1e-6] x1 x2
+    list $x1 [expr {abs($x2 / ((1 - pow(10, -0.01)) / 0.03) - 1) < 1e-3}]
+} -result {0.0 1}
+
+test fit-7.3 {roots: the sign matters: a decreasing function finds no root} -body {
+    proc falling {xs} {lmap x $xs {expr {-1 - $x}}}
+    fit::roots falling {1e-3}
+} -returnCodes error -match glob -result {roots: no root within*}
+
+test fit-7.4 {roots: a non-finite value is an error} -body {
+    proc broken {xs} {lmap x $xs {expr {$x > 0 ? "nan" : -1.0}}}
+    fit::roots broken {1e-3}
+} -returnCodes error -match glob -result {roots: 'nan' is not a finite number}
+
+test fit-7.5 {roots: a missing value is an error} -body {
+    proc short {xs} {list -1.0}
+    fit::roots short {1e-3 1e-3}
+} -returnCodes error -match glob -result {roots: 1 values for 2 unknowns}
+
+test fit-7.6 {roots: a zero guess for an unsolved function is an error} -body {
+    fit::roots [list compression_miss {0.2} {0.1}] {0}
+} -returnCodes error -match glob -result {roots: guess 0 must be positive}
+
+test fit-8.1 {worst: the error farther from zero, in both orders and signs} -body {
+    list [fit::worst 0.1 -0.3] [fit::worst -0.3 0.1] [fit::worst 0.25 -0.05] [fit::worst -0.05 0.25]
+} -result {-0.3 -0.3 0.25 0.25}
+
+test fit-8.2 {worst: a garbled error is an error} -body {
+    fit::worst 0.1 {}
+} -returnCodes error -match glob -result {worst: '' is not a finite number}
+
 set cdir [outdir fit]
 
 test fit-5.1 {columns: a wrdata file by its header's names, the scale first} -body {

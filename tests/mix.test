@@ -27,16 +27,16 @@ test mix-1.2 {swapped ifp and ifn: the same |gain|, the IF phase turned by pi} -
         [near [dict get $a if phase] [expr {0.3 - $pi / 2}] 1e-3]
 } -result {1 1 1}
 
-test mix-2.1 {settling: an IF growing 10 % in 20 ns fails 'not settled'} -body {
+test mix-2.1 {settling: an IF growing 5 % in 10 ns fails 'not settled'} -body {
     mix_file $d/grow.raw 8.0 grow 5e6
     meas::settled_gain [raw::read $d/grow.raw] gain_hi_db 0.05
 } -returnCodes error -match glob -result {not settled: gain_hi_db *}
 
 test mix-2.2 {settling: a drift of 0.03 dB between windows passes, 0.08 dB fails} -body {
-    # Growth g per second changes the gain between window centres (20 ns apart)
-    # by about 20 log10(1 + g 20 ns) dB.
-    mix_file $d/d1.raw 8.0 grow [expr {(pow(10, 0.03 / 20) - 1) / 20e-9}]
-    mix_file $d/d2.raw 8.0 grow [expr {(pow(10, 0.08 / 20) - 1) / 20e-9}]
+    # Growth g per second changes the gain between window centres (10 ns apart)
+    # by about 20 log10(1 + g 10 ns) dB.
+    mix_file $d/d1.raw 8.0 grow [expr {(pow(10, 0.03 / 20) - 1) / 10e-9}]
+    mix_file $d/d2.raw 8.0 grow [expr {(pow(10, 0.08 / 20) - 1) / 10e-9}]
     list [catch {meas::settled_gain [raw::read $d/d1.raw] g 0.05}] \
         [catch {meas::settled_gain [raw::read $d/d2.raw] g 0.05}]
 } -result {0 1}
@@ -120,9 +120,9 @@ test offset-1.2 {post_offset: a negative offset reads negative} -body {
     list $rc [near [dict get [figures $so] vos_mv] -12.0 1e-3]
 } -result {0 1}
 
-test offset-1.3 {post_offset: a drift of 0.1 mV per 20 ns fails 'not settled'} -body {
+test offset-1.3 {post_offset: a drift of 0.1 mV per 10 ns fails 'not settled'} -body {
     set e [outdir offset_drift]
-    offset_file $e/offset.raw 3e-3 drift [expr {0.1e-3 / 20e-9}]
+    offset_file $e/offset.raw 3e-3 drift [expr {0.1e-3 / 10e-9}]
     lassign [run_post post_offset.tcl $e] rc so se
     list $rc [string match {post_offset: not settled: vos_mv*} $se]
 } -result {1 1}

@@ -24,10 +24,23 @@ test p1db-1.4 {a crossing on a step is that step} -body {
     list [near $p -19.0 1e-12] $at
 } -result {1 2}
 
-test p1db-1.5 {a drop already at the second step interpolates over the 10 dB gap} -body {
-    lassign [meas::p1db_cross {-30 -20 -19} {5.0 3.0 2.0}] p at
-    list [near $p -25.0 1e-12] $at
-} -result {1 1}
+test p1db-1.5 {a crossing between the reference and the first step is an error (design review R26)} -body {
+    meas::p1db_cross {-30 -20 -19} {5.0 3.0 2.0}
+} -returnCodes error -match glob -result {P1dB: the gain at the first step (-20 dBm) is already 2.000 dB below*crossing lies before the first step}
+
+test p1db-1.7 {a crossing in a gap wider than the step is an error} -body {
+    meas::p1db_cross {-30 -20 -19 -17 -16} {5.0 5.0 4.5 3.5 3.0}
+} -returnCodes error -result {P1dB: the crossing lies between -19 and -17 dBm, a gap wider than the 1 dB step}
+
+test p1db-1.8 {a gap below the crossing does not stop it} -body {
+    lassign [meas::p1db_cross {-30 -24 -20 -19 -18} {5.0 5.0 4.6 4.5 3.5}] p at
+    list [near $p -18.5 1e-12] $at
+} -result {1 4}
+
+test p1db-1.9 {the step is an argument: 2 dB steps bracket a crossing 2 dB wide} -body {
+    lassign [meas::p1db_cross {-30 -20 -18 -16} {5.0 5.0 4.5 3.5} 2] p at
+    list [near $p -17.0 1e-12] $at
+} -result {1 3}
 
 test p1db-1.6 {no crossing is an error, not a bound} -body {
     meas::p1db_cross {-30 -20 -19 -18} {5.0 4.8 4.5 4.1}
@@ -110,5 +123,37 @@ test p1db-2.4 {no range named is an error} -body {
     lassign [run_post post_p1db.tcl $d] rc so se
     list $rc [string match {post_p1db: name the ranges*} $se]
 } -result {1 1}
+
+test p1db-2.8 {steps that stop before the crossing are an error, not a bound} -body {
+    set u [outdir p1db_short]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
+    foreach m {9 8 7 6} {file delete [file join $u p1db_lo_m$m.raw]}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [string match {post_p1db: P1dB: no compression by 1 dB up to -10 dBm*} $se]
+} -result {1 1}
+
+test p1db-2.9 {a first step already past the crossing is an error} -body {
+    set u [outdir p1db_late]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
+    foreach m {20 19 18 17 16 15 14 13 12 11 10 9} {file delete [file join $u p1db_lo_m$m.raw]}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [string match {post_p1db: P1dB: the gain at the first step (-8 dBm)*before the first step} $se]
+} -result {1 1}
+
+test p1db-2.10 {a missing reference is an error} -body {
+    set u [outdir p1db_noref]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
+    file delete [file join $u p1db_lo_m30.raw]
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc $se
+} -result {1 {post_p1db: reference missing: p1db_lo_m30.raw}}
+
+test p1db-2.11 {the steps need not start at -20 dBm: a sweep from -12 dBm gives the same crossing} -body {
+    set u [outdir p1db_from12]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
+    foreach m {20 19 18 17 16 15 14 13} {file delete [file join $u p1db_lo_m$m.raw]}
+    lassign [run_post post_p1db.tcl $u lo] rc so se
+    list $rc [near [dict get [figures $so] p1db_dbm] -9.4 0.02]
+} -result {0 1}
 
 cleanupTests
