@@ -5,8 +5,9 @@ madder iip3 bench: two-tone third-order input intercept, low range
 * side through 50 ohm a side, common mode 0.95 V; rng through 1 kohm to vss (low range);
 * 1 pF on each IF output.  IF tones at 100 and 105 MHz, third-order products at 95 and
 * 110 MHz, all whole over 200 ns: the post measures the last 200 ns and checks the
-* fundamental over the 200 ns before it; 450 ns leaves 50 ns of start-up.  tmax 20 ps
-* moved IIP3 0.013 dB from 5 ps at tt on the extraction.
+* fundamental over the 200 ns before it; 450 ns leaves 50 ns of start-up.  tmax stays at
+* 5 ps: the products at -50 dBc read the integration's own error, which does not shrink
+* with the step (IIP3 moved 0.105 dB at 10 ps and 0.013 dB at 20 ps at tt, extracted).
 .include $ROOT/design/madder.spice
 .param pin = -25
 .param arf = {sqrt(8*50*1e-3*pow(10, pin/10))}
@@ -25,7 +26,7 @@ Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
 .control
 save ifp ifn xdut.g
-tran 20p 450n 0 20p
+tran 5p 450n 0 5p
 let vg = v(xdut.g)
 write iip3.raw ifp ifn vg
 .endc
