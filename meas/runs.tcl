@@ -1,0 +1,140 @@
+# Bench times and row figures of signoff runs, as Markdown tables for the design notes.
+#   tclsh meas/runs.tcl times DIR ...      seconds of each bench run, by bench and corner
+#   tclsh meas/runs.tcl rows OLD NEW       each row's figure by corner in both runs
+# DIR is a run's folder (build/signoff/madder, or the --out of signoff sim).
+
+package require csv
+
+# A run's time is from its deck to its last log; mismatch samples add up.
+proc run_seconds {dir} {
+    set start [file mtime [file join $dir run.sp]]
+    set end 0
+    foreach log {run.log post.log} {
+        set path [file join $dir $log]
+        if {[file exists $path]} {
+            set end [expr {max($end, [file mtime $path])}]
+        }
+    }
+    if {$end == 0} {
+        error "$dir: no run.log, so the run did not finish"
+    }
+    return [expr {$end - $start}]
+}
+
+proc times {dirs} {
+    set cells {}
+    set keys {}
+    foreach top $dirs {
+        set decks [glob -nocomplain -directory [file join $top spec] */*/run.sp]
+        if {![llength $decks]} {
+            error "$top: no bench runs under spec/"
+        }
+        foreach deck $decks {
+            set run [file dirname $deck]
+            set bench [file tail [file dirname $run]]
+            set corner [file tail $run]
+            set samples 1
+            if {[regexp {^(.+)_sample_\d+$} $corner -> corner]} {
+                set corner "$corner, samples"
+            }
+            set key [list $bench $corner]
+            if {$key ni $keys} {
+                lappend keys $key
+            }
+            dict incr cells [list $top $key] [run_seconds $run]
+            dict incr cells [list $top $key n]
+        }
+    }
+    set head "| bench | corner |"
+    set rule "|---|---|"
+    foreach top $dirs {
+        append head " $top (s) |"
+        append rule "---|"
+    }
+    puts $head
+    puts $rule
+    foreach key [lsort -index 0 [lsort -index 1 $keys]] {
+        set line "| [lindex $key 0] | [lindex $key 1] |"
+        foreach top $dirs {
+            if {[dict exists $cells [list $top $key]]} {
+                set s [dict get $cells [list $top $key]]
+                set n [dict get $cells [list $top $key n]]
+                append line [expr {$n > 1 ? " $s ($n runs) |" : " $s |"}]
+            } else {
+                append line " not run |"
+            }
+        }
+        puts $line
+    }
+}
+
+# values.csv: row, where, value, unit; a statistic row gives two values.
+proc values {top} {
+    set path [file join $top spec values.csv]
+    if {![file exists $path]} {
+        error "$path: missing"
+    }
+    set f [open $path r]
+    gets $f header
+    if {[lrange [csv::split $header] 0 3] ne {row where value unit}} {
+        error "$path: unexpected header: $header"
+    }
+    set d [dict create]
+    while {[gets $f line] >= 0} {
+        if {$line eq ""} continue
+        lassign [csv::split $line] row where value unit
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$path: $row at $where: not a number: $value"
+        }
+        dict lappend d [list $row $where] $value
+        dict set units $row $unit
+    }
+    close $f
+    return [list $d $units]
+}
+
+proc rows {old new} {
+    lassign [values $old] a units
+    lassign [values $new] b unitsb
+    set units [dict merge $units $unitsb]
+    puts "| row | where | unit | $old | $new | new less old |"
+    puts "|---|---|---|---|---|---|"
+    foreach key [lsort -index 0 [lsort -unique [concat [dict keys $a] [dict keys $b]]]] {
+        lassign $key row where
+        set va [expr {[dict exists $a $key] ? [dict get $a $key] : {}}]
+        set vb [expr {[dict exists $b $key] ? [dict get $b $key] : {}}]
+        set diff {}
+        if {[llength $va] && [llength $va] == [llength $vb]} {
+            foreach x $va y $vb {
+                lappend diff [format %+.4f [expr {$y - $x}]]
+            }
+        }
+        set show {}
+        foreach v [list $va $vb] {
+            lappend show [expr {[llength $v] ? [join [lmap x $v {format %.5g $x}] " to "] : "not run"}]
+        }
+        set change [join $diff ", "]
+        if {$change eq ""} {
+            set change -
+        }
+        puts "| $row | $where | [dict get $units $row] | [lindex $show 0] | [lindex $show 1] | $change |"
+    }
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv mode
+    switch -- $mode {
+        times { times [lrange $argv 1 end] }
+        rows {
+            if {[llength $argv] != 3} {
+                puts stderr "usage: tclsh meas/runs.tcl rows OLD NEW"
+                exit 2
+            }
+            rows [lindex $argv 1] [lindex $argv 2]
+        }
+        default {
+            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | rows OLD NEW"
+            exit 2
+        }
+    }
+}

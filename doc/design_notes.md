@@ -111,60 +111,74 @@ narrows the step by 0.07 to 0.15 dB; it lowers the headroom at ss_cold by
 
 ## Crossings
 
-Once, outside CI, on the schematic at commit 2f42c2b: the locked corners and
-the 24 crossings of process (tt, ss, ff), supply (1.08, 1.32 V), temperature
-(-40, 85 C) and passives (wcs, bcs for res, cap and hbt alike), from a scratch
-configuration that includes signoff/madder.toml and adds the crossings as
-corners (x_PROCESS_SUPPLY_TEMP_PASSIVES, not committed):
+The locked corners and the 24 crossings of process (tt, ss, ff), supply (1.08,
+1.32 V), temperature (-40, 85 C) and passives (wcs, bcs for res, cap and hbt
+alike) were run once each way, outside CI, from a scratch configuration that
+includes signoff/madder.toml and adds the crossings as corners named
+x_PROCESS_SUPPLY_TEMPERATURE_PASSIVES (not committed).  The schematic run was at
+commit 2f42c2b, the extracted one at commit 4f157f2 with today's benches:
 
     signoff sim build/crossings.toml mix op p1db --schematic -j 4 \
         --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,x_tt_108_m40_wcs,...
+    signoff sim build/crossings.toml mix op p1db -j 3 \
+        --corner x_tt_108_m40_wcs,...,x_ff_132_85_bcs
 
-The IF pole is the op bench's, with the LO frozen at its crest.  The five
-locked corners are five of the crossings, so they appear twice.
+Each cell gives the extracted figure with the schematic one in parentheses.  The
+high range's P1dB was not tabled in the schematic run, and the schematic I1/Iref
+is from the same run with today's benches on the schematic.  The IF pole is the op
+bench's, with the LO frozen at its crest.  The five locked corners are five of the
+crossings (ss_cold is ss, 1.08 V, -40 C, wcs, and so on).
 
-| corner | gain_high (dB) | step (dB) | P1dB low (dBm) | headroom (dB) | IF pole (MHz) | power (mW) |
-|---|---|---|---|---|---|---|
-| tt | 8.79 | 6.46 | -9.18 | 5.74 | 526 | 6.37 |
-| ss_cold | 8.76 | 5.90 | -10.66 | 3.56 | 509 | 4.19 |
-| ss_hot | 6.37 | 5.40 | -9.64 | 4.54 | 536 | 4.40 |
-| ff_cold | 10.95 | 7.43 | -8.86 | 6.81 | 546 | 9.46 |
-| ff_hot | 6.04 | 5.46 | -12.82 | 7.04 | 897 | 5.66 |
-| tt, 1.08 V, -40 C, wcs | 9.12 | 6.25 | -10.44 | 4.89 | 506 | 4.84 |
-| tt, 1.08 V, -40 C, bcs | 7.37 | 5.80 | -11.11 | 4.71 | 771 | 6.04 |
-| tt, 1.08 V, 85 C, wcs | 7.92 | 6.12 | -10.24 | 6.49 | 511 | 4.08 |
-| tt, 1.08 V, 85 C, bcs | 6.42 | 5.62 | -10.58 | 5.98 | 667 | 5.02 |
-| tt, 1.32 V, -40 C, wcs | 10.57 | 7.11 | -8.84 | 5.58 | 515 | 8.46 |
-| tt, 1.32 V, -40 C, bcs | 8.75 | 6.65 | -9.53 | 5.37 | 791 | 10.57 |
-| tt, 1.32 V, 85 C, wcs | 9.27 | 6.89 | -7.90 | 6.52 | 473 | 6.81 |
-| tt, 1.32 V, 85 C, bcs | 7.68 | 6.38 | -8.19 | 6.17 | 631 | 8.40 |
-| ss, 1.08 V, -40 C, wcs | 8.76 | 5.90 | -10.66 | 3.56 | 509 | 4.19 |
-| ss, 1.08 V, -40 C, bcs | 7.08 | 5.49 | -11.17 | 3.69 | 780 | 5.26 |
-| ss, 1.08 V, 85 C, wcs | 7.76 | 5.85 | -9.47 | 4.75 | 371 | 3.56 |
-| ss, 1.08 V, 85 C, bcs | 6.37 | 5.40 | -9.64 | 4.54 | 536 | 4.40 |
-| ss, 1.32 V, -40 C, wcs | 10.38 | 6.80 | -9.18 | 4.61 | 514 | 7.55 |
-| ss, 1.32 V, -40 C, bcs | 8.64 | 6.37 | -9.84 | 4.62 | 791 | 9.47 |
-| ss, 1.32 V, 85 C, wcs | 9.22 | 6.62 | -7.94 | 5.04 | 365 | 6.09 |
-| ss, 1.32 V, 85 C, bcs | 7.71 | 6.15 | -8.17 | 4.91 | 546 | 7.54 |
-| ff, 1.08 V, -40 C, wcs | 9.64 | 6.61 | -11.03 | 6.41 | 556 | 5.54 |
-| ff, 1.08 V, -40 C, bcs | 7.80 | 6.09 | -11.99 | 5.87 | 790 | 6.89 |
-| ff, 1.08 V, 85 C, wcs | 7.70 | 6.03 | -12.39 | 8.21 | 684 | 4.61 |
-| ff, 1.08 V, 85 C, bcs | 6.04 | 5.46 | -12.82 | 7.04 | 897 | 5.66 |
-| ff, 1.32 V, -40 C, wcs | 10.95 | 7.43 | -8.86 | 6.81 | 546 | 9.46 |
-| ff, 1.32 V, -40 C, bcs | 9.04 | 6.90 | -9.72 | 6.36 | 805 | 11.77 |
-| ff, 1.32 V, 85 C, wcs | 9.45 | 7.11 | -8.65 | 8.00 | 670 | 7.55 |
-| ff, 1.32 V, 85 C, bcs | 7.77 | 6.54 | -9.11 | 7.43 | 856 | 9.29 |
+| crossing | gain_hi (dB) | step (dB) | P1dB low (dBm) | P1dB high (dBm) | headroom (dB) | IF pole (MHz) | power (mW) | I1/Iref |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, -40 C, wcs | 8.99 (9.12) | 6.14 (6.25) | -10.56 (-10.44) | -14.95 | 4.39 (4.89) | 464 (506) | 4.85 (4.84) | 9.80 (9.82) |
+| tt, 1.08 V, -40 C, bcs | 7.35 (7.37) | 5.70 (5.80) | -10.93 (-11.11) | -15.29 | 4.36 (4.71) | 703 (771) | 6.03 (6.04) | 9.58 (9.64) |
+| tt, 1.08 V, 85 C, wcs | 7.61 (7.92) | 5.94 (6.12) | -10.37 (-10.24) | -16.30 | 5.93 (6.49) | 464 (511) | 4.08 (4.08) | 10.77 (10.79) |
+| tt, 1.08 V, 85 C, bcs | 6.25 (6.42) | 5.49 (5.62) | -10.42 (-10.58) | -15.92 | 5.50 (5.98) | 596 (667) | 5.02 (5.02) | 10.42 (10.49) |
+| tt, 1.32 V, -40 C, wcs | 10.48 (10.57) | 7.00 (7.11) | -8.94 (-8.84) | -14.05 | 5.11 (5.58) | 475 (515) | 8.48 (8.46) | 9.63 (9.65) |
+| tt, 1.32 V, -40 C, bcs | 8.74 (8.75) | 6.54 (6.65) | -9.36 (-9.53) | -14.40 | 5.04 (5.37) | 722 (791) | 10.56 (10.57) | 9.42 (9.48) |
+| tt, 1.32 V, 85 C, wcs | 9.04 (9.27) | 6.71 (6.89) | -8.12 (-7.90) | -13.97 | 5.84 (6.52) | 430 (473) | 6.82 (6.81) | 10.52 (10.54) |
+| tt, 1.32 V, 85 C, bcs | 7.56 (7.68) | 6.24 (6.38) | -8.15 (-8.19) | -13.79 | 5.63 (6.17) | 567 (631) | 8.39 (8.40) | 10.19 (10.26) |
+| ss, 1.08 V, -40 C, wcs | 8.60 (8.76) | 5.78 (5.90) | -10.84 (-10.66) | -13.96 | 3.12 (3.56) | 469 (509) | 4.20 (4.19) | 9.31 (9.32) |
+| ss, 1.08 V, -40 C, bcs | 7.04 (7.08) | 5.38 (5.49) | -11.10 (-11.17) | -14.48 | 3.38 (3.69) | 713 (780) | 5.25 (5.26) | 9.13 (9.19) |
+| ss, 1.08 V, 85 C, wcs | 7.42 (7.76) | 5.67 (5.85) | -9.75 (-9.47) | -13.89 | 4.14 (4.75) | 335 (371) | 3.57 (3.56) | 10.21 (10.23) |
+| ss, 1.08 V, 85 C, bcs | 6.16 (6.37) | 5.26 (5.40) | -9.71 (-9.64) | -13.76 | 4.05 (4.54) | 482 (536) | 4.40 (4.40) | 9.92 (9.98) |
+| ss, 1.32 V, -40 C, wcs | 10.28 (10.38) | 6.68 (6.80) | -9.34 (-9.18) | -13.59 | 4.25 (4.61) | 474 (514) | 7.56 (7.55) | 9.18 (9.19) |
+| ss, 1.32 V, -40 C, bcs | 8.63 (8.64) | 6.26 (6.37) | -9.74 (-9.84) | -14.02 | 4.27 (4.62) | 722 (791) | 9.45 (9.47) | 9.01 (9.07) |
+| ss, 1.32 V, 85 C, wcs | 8.96 (9.22) | 6.43 (6.62) | -8.29 (-7.94) | -12.76 | 4.46 (5.04) | 334 (365) | 6.10 (6.09) | 9.99 (10.01) |
+| ss, 1.32 V, 85 C, bcs | 7.57 (7.71) | 6.01 (6.15) | -8.30 (-8.17) | -12.74 | 4.44 (4.91) | 495 (546) | 7.53 (7.54) | 9.72 (9.78) |
+| ff, 1.08 V, -40 C, wcs | 9.53 (9.64) | 6.50 (6.61) | -10.97 (-11.03) | -16.94 | 5.97 (6.41) | 504 (556) | 5.55 (5.54) | 10.33 (10.35) |
+| ff, 1.08 V, -40 C, bcs | 7.79 (7.80) | 6.00 (6.09) | -11.63 (-11.99) | -17.17 | 5.54 (5.87) | 712 (790) | 6.88 (6.89) | 10.05 (10.11) |
+| ff, 1.08 V, 85 C, wcs | 7.43 (7.70) | 5.86 (6.03) | -12.27 (-12.39) | -19.67 | 7.40 (8.21) | 635 (684) | 4.62 (4.61) | 11.30 (11.32) |
+| ff, 1.08 V, 85 C, bcs | 5.98 (6.04) | 5.38 (5.46) | -12.39 (-12.82) | -19.08 | 6.69 (7.04) | 819 (897) | 5.66 (5.66) | 10.89 (10.96) |
+| ff, 1.32 V, -40 C, wcs | 10.87 (10.95) | 7.32 (7.43) | -8.84 (-8.86) | -15.18 | 6.34 (6.81) | 500 (546) | 9.48 (9.46) | 10.12 (10.14) |
+| ff, 1.32 V, -40 C, bcs | 9.05 (9.04) | 6.81 (6.90) | -9.37 (-9.72) | -15.42 | 6.05 (6.36) | 733 (805) | 11.76 (11.77) | 9.85 (9.92) |
+| ff, 1.32 V, 85 C, wcs | 9.25 (9.45) | 6.94 (7.11) | -8.67 (-8.65) | -16.07 | 7.41 (8.00) | 620 (670) | 7.56 (7.55) | 11.02 (11.05) |
+| ff, 1.32 V, 85 C, bcs | 7.69 (7.77) | 6.42 (6.54) | -8.82 (-9.11) | -15.77 | 6.95 (7.43) | 778 (856) | 9.28 (9.29) | 10.64 (10.71) |
 
-Every binding row holds at every crossing.  The least gain is 6.04 dB at ff,
-1.08 V, 85 C, best-case passives (the locked ff_hot); hot with worst-case
-passives, where the IF pole is lowest (365 and 371 MHz at ss, design review R20),
-keeps 7.70 dB or more.  The step reaches 7.43 dB at ff, 1.32 V, -40 C,
-worst-case passives (the locked ff_cold); the headroom is least at the locked
-ss_cold.  Power is a row at tt only; at the crossings it reaches 11.8 mW at ff,
-1.32 V, -40 C, best-case passives, where Rset's current is highest.  The stretch
-row op_i1_ratio leaves its 9 to 11 band at the two hot ff crossings with
-worst-case passives (11.31 at 1.08 V, 11.04 at 1.32 V); it gates nothing, the
-gain there holds, and the cause was not looked into.  No crossing added a project row.
+Every binding row holds at every crossing on the extraction, and each least
+margin falls on a locked corner, so the crossings add no corner and no project row:
+
+| row | limit | least | margin | crossing |
+|---|---|---|---|---|
+| gain_high | 4 dB or more | 5.98 dB | 1.98 dB | ff, 1.08 V, 85 C, bcs (the locked ff_hot) |
+| gain_step | 4.5 to 7.5 dB | 7.32 dB | 0.18 dB | ff, 1.32 V, -40 C, wcs (the locked ff_cold) |
+| p1db_low | -14 dBm or more | -12.39 dBm | 1.61 dB | ff, 1.08 V, 85 C, bcs (the locked ff_hot) |
+| p1db_headroom | 3 dB or more | 3.12 dB | 0.12 dB | ss, 1.08 V, -40 C, wcs (the locked ss_cold) |
+
+The extraction costs up to 0.35 dB of gain (most where it is hot with worst-case
+passives), narrows the step by 0.08 to 0.19 dB and takes 0.30 to 0.67 dB of
+headroom.  The op bench's IF pole falls by 7 to 11%, to 334 MHz at ss, 1.32 V,
+85 C, wcs, still above the 300 MHz of the load budget (design review R20).
+Today's benches on the schematic give the figures of the first run within
+0.03 dB, except the headroom at ff, 1.08 V, 85 C, wcs: 7.86 dB with the high
+range's P1dB at -20.23 dBm, where the first run read 8.21 dB across a 10 dB gap
+(design failure 20).  The extracted run took 40.5 minutes on three cores, p1db
+4.6 minutes a crossing on one core.  Power is a row at tt only; at the crossings
+it reaches 11.8 mW at ff, 1.32 V, -40 C, bcs, where Rset's current is highest.
+The stretch row op_i1_ratio leaves its 9 to 11 band at the two hot fast crossings
+with worst-case passives, 11.30 at 1.08 V and 11.02 at 1.32 V (extracted), with
+the gain held there (design failure 21).
 
 ## Design failures: cause and fix
 
@@ -326,7 +340,9 @@ attempt's change named in the entry).
     one core (a single extracted run at tt), past the sign-off's 30 minute
     default under CI's load.  Every p1db row gave no value, so the run failed.
     Fix: the p1db bench's time-out at 120 minutes in signoff/madder.toml; the
-    next CI run (commit f7e408d) passed.
+    next CI run (commit f7e408d) passed.  The time-out was a stopgap: the
+    transient plan below brought p1db to about 5 minutes a corner, and its
+    time-out is back at 30 minutes.
 14. **R2's comment gave 1.9 kohm** where the schematic's rsil 0.5 x 275 um is
     3.7 kohm (the extracted segments 3.75 kohm, ngspice at tt).  Only the
     comment was wrong; the figures of the runs are of the 3.7 kohm resistor.
@@ -368,6 +384,41 @@ attempt's change named in the entry).
     at ff_cold too (9.48 mW against 7.7) and exits 1.  Fix: the target does not
     read signoff sim's exit status; meas/corners.tcl fails on a missing log,
     figure or raw file instead.
+
+20. **The p1db bench read the high range's P1dB across a 10 dB gap**
+    (design review R26; schematic sweep, ff, 1.08 V, 85 C, wcs).  Both ranges
+    stepped from -20 dBm, and the high range's P1dB there lies at -20.23 dBm,
+    so the crossing was drawn between the -30 dBm reference and -20 dBm and
+    gave 8.21 dB of headroom that no step measured.  meas::p1db_cross took any
+    bracket.  Fix: the high range steps from -24 dBm and the low range from
+    -15 dBm, 1 dB apart, and meas::p1db_cross fails on a crossing before the
+    first step or in a gap wider than the step (tcltest cases p1db-1.5 and
+    p1db-1.7).  The same crossing now reads 7.86 dB (schematic) and 7.40 dB
+    (extracted), and no crossing fell outside its steps (Crossings).
+21. **I1 over Iref past 11 at the hot fast crossings** (design review R25;
+    11.32 at ff, 1.08 V, 85 C, wcs on the schematic, 11.30 extracted).
+    Mref's Vds is its own Vgs while M1's is the tail.  Fast and hot, with the
+    least Iref of the fast crossings (190 uA), Mref runs near weak inversion
+    at a Vgs of 0.334 V, while the tail sits at 0.482 V with the LO balanced
+    and 0.516 V on average with it running.  A unit's current rises about
+    0.68 per volt of Vds there, which gives 11.05 at the operating point, and
+    the running LO adds 2.5%.  Over the crossings the ratio follows the tail
+    less Mref's Vgs, from -0.19 V (9.07) to +0.18 V (11.32).  A scratch deck
+    that lifts Mref's drain to follow M1's Vds with an ideal source gives
+    10.00 to 10.01 at the operating point at all 24 crossings (schematic,
+    scratch decks with the mix deck's sources).  The bench's rsil replicas
+    read both currents within 0.01% of ammeters, and the source drops differ
+    by 0.2 mV, so neither is the cause.  A longer L for M1 and Mref cuts the
+    sensitivity only to 0.57 per volt.  Not mended: a passive replica of the
+    switch's Vds cannot lift Mref's drain above its gate, so the mend needs a
+    regulating amplifier on vbn that holds a switch copy's drain, fed from
+    the LO common mode, at its midpoint.  With a behavioural amplifier that
+    mend gave 10.01 to 10.09 at every crossing (schematic, mix), the gain and
+    step within their rows.  A transistor-level amplifier that works from
+    ss, 1.08 V, -40 C to ff, 1.32 V, 85 C needs two stages and its own
+    compensation, which is not designed yet.  The row is a stretch row, met at
+    every locked corner, and the gain holds at both crossings; the crossings'
+    figure stays listed in signoff/pending.
 
 ## The gain chain, per corner (hand table)
 
