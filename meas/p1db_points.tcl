@@ -11,13 +11,21 @@ if {$dir eq ""} {
 }
 if {[catch {
     foreach r {hi lo} {
-        set g($r) [lindex [post_p1db::range $dir $r] 2]
+        foreach p [post_p1db::powers $dir $r] g [lindex [post_p1db::range $dir $r] 2] {
+            dict set points $p $r $g
+        }
     }
 } msg]} {
     puts stderr "p1db points: $msg"
     exit 1
 }
+
+# each range runs its own levels: NaN where a range has no step
 puts "pin_dbm,gain_hi_db,gain_lo_db"
-foreach p $post_p1db::powers hi $g(hi) lo $g(lo) {
-    puts [format "%d,%.4f,%.4f" $p $hi $lo]
+foreach p [lsort -integer [dict keys $points]] {
+    set row $p
+    foreach r {hi lo} {
+        append row [expr {[dict exists $points $p $r] ? [format ",%.4f" [dict get $points $p $r]] : ",NaN"}]
+    }
+    puts $row
 }

@@ -18,19 +18,32 @@ namespace eval bench {
     # k from -30 dBm, compared at the mix bench's -40 dBm
     variable p_fit 1e-6
     variable p_mix 1e-7
-    # the drains' cubic from its compression at one strong level a range, checked
-    # at another, each range's below the weakest corner's P1dB there
+    # the drains' triode coupling from its compression at one strong level a range,
+    # checked at another, each range's below the weakest corner's P1dB there
     variable p_comp {hi 1.259e-5 lo 6.310e-5}
     variable p_check {hi 7.943e-6 lo 3.981e-5}
-    variable gd3_guess {hi 1e-3 lo 1e-3}
+    # A/V^2.  The compression rises with gtr to a peak and falls beyond, where the
+    # coupling at rest swamps the signal's, so the bracket grows by only 1.5 a step;
+    # no root below gtr_max means the form cannot reach the transistors' compression.
+    variable gtr_guess {hi 0.03 lo 0.03}
+    variable gtr_max 10.0
+    variable gtr_grow 1.5
     variable comp_tol_db 0.005
     variable k_tol_db 0.001
     # the levels deck's powers (W) and read windows: the last 10 RF periods of each 10 ns
     variable levels {1e-7 1e-5 2.512e-5 6.310e-5 1.585e-4 3.981e-4}
     variable period [expr {1 / 1.9e9}]
-    # load fit band: above the buffer's AC corner, up to twice the pole
+    # load fit band: above the buffer's AC corner, up to twice the pole; the buffer's
+    # own pole from 100 MHz up
     variable load_band {20e6 1e9}
+    variable buffer_band {100e6 1e9}
     variable settle_db 0.05
+    # the RF current's lag from the gain's fall between the mix bench's 100 MHz IF and
+    # 400 MHz (RF 2.2 GHz) at -40 dBm; tx_guess about a 3 GHz pole
+    variable f_high_if 400e6
+    variable tx_guess 5e-11
+    variable tx_max 1e-9
+    variable drop_tol_db 0.01
 }
 
 proc bench::env {name} {
@@ -70,6 +83,41 @@ proc bench::gain {dir name} {
     return [dict get [meas::settled_gain $d $name $settle_db] gain_db]
 }
 
+# LO ripple a side at the drains (V): half of outp - outn at 1.8 GHz over the
+# last 10 ns of a conv deck's raw file.
+proc bench::ripple {dir name} {
+    set d [meas::load $dir $name]
+    set t [raw::vector $d time]
+    lassign [meas::windows $t 10e-9] t0 t1
+    set x [meas::sub [raw::vector $d outp] [raw::vector $d outn]]
+    return [expr {[dict get [dft::bin $t $x 1.8e9 $t0 $t1] mag] / 2}]
+}
+
+# Conversion gain of an ifresp deck's raw file at IF fif (RF 1.8 GHz + fif),
+# settled over its last two 10 ns windows.
+proc bench::if_gain {dir name fif} {
+    variable settle_db
+    set d [meas::load $dir $name]
+    set frf [expr {1.8e9 + $fif}]
+    lassign [meas::windows [raw::vector $d time] 10e-9] t0 t1 s0 s1
+    set g [dict get [meas::gain $d $t0 $t1 $frf $fif] gain_db]
+    set b [dict get [meas::gain $d $s0 $s1 $frf $fif] gain_db]
+    meas::settled "gain at [expr {$fif * 1e-6}] MHz IF in $name" $g $b $settle_db dB
+    return $g
+}
+
+# The ifresp deck at IF fif on the netlists of includes; its raw files renamed
+# to NAME_hi.raw and NAME_lo.raw.
+proc bench::if_run {dir name includes fif} {
+    global here
+    set tstop [expr {max(10e-9, 250e-9 * 20e6 / $fif) + 20e-9}]
+    spice::run $dir $name [file join $here ifresp.sp] $includes \
+        [list ".param frf = [expr {1.8e9 + $fif}]" ".csparam tstop = $tstop"]
+    foreach r {hi lo} {
+        file rename -force [file join $dir ifresp_$r.raw] [file join $dir ${name}_$r.raw]
+    }
+}
+
 # Model card: the wrapper subcircuit and a .model line with every parameter.
 proc bench::card {path params} {
     set f [open $path w]
@@ -95,18 +143,34 @@ proc bench::model_gains {dir name params powers} {
 }
 
 # k of each range so that the model's gain at -30 dBm is the transistors' (target,
-# {hi dB lo dB}); the drains' cubic makes the gain less than proportional to k,
-# so k is refined until it agrees.  Returns params with k set.
+# {hi dB lo dB}).  The drains' triode coupling makes the gain less than
+# proportional to k, so each step divides the miss by the slope of gain against
+# 20 log k that the last two steps show (1 at first, and kept within 0.2 to 2).
+# Returns params with k set.
 proc bench::match_k {dir params target} {
     variable p_fit
     variable k_tol_db
+    foreach r {hi lo} {
+        set slope($r) 1.0
+        set last($r) {}
+    }
     for {set i 0} {$i < 12} {incr i} {
         set g [model_gains $dir model_k $params [list hi $p_fit lo $p_fit]]
         set worst 0.0
         foreach r {hi lo} {
-            set miss [expr {[dict get $target $r] - [dict get $g $r]}]
+            set k [dict get $params k_$r]
+            set gr [dict get $g $r]
+            if {[llength $last($r)]} {
+                lassign $last($r) k_was g_was
+                if {$k != $k_was} {
+                    set s [expr {($gr - $g_was) / (20 * log10($k / $k_was))}]
+                    set slope($r) [expr {min(2.0, max(0.2, $s))}]
+                }
+            }
+            set last($r) [list $k $gr]
+            set miss [expr {[dict get $target $r] - $gr}]
             set worst [expr {max($worst, abs($miss))}]
-            dict set params k_$r [expr {[dict get $params k_$r] * pow(10, $miss / 20)}]
+            dict set params k_$r [expr {$k * pow(10, $miss / (20 * $slope($r)))}]
         }
         if {$worst <= $k_tol_db} {
             return $params
@@ -115,13 +179,35 @@ proc bench::match_k {dir params target} {
     error "k did not converge: the model's gain at -30 dBm is still $worst dB off"
 }
 
+# The model's fall in gain from the 100 MHz IF to f_high_if (dB, -40 dBm) less
+# the transistors' (trans_drop {hi dB lo dB}), each range, for the RF current's
+# lags txs {hi lo} (s).  k scales both gains alike and is left as it is.
+proc bench::drop_miss {dir params trans_drop txs} {
+    global here
+    variable header
+    variable p_mix
+    variable f_high_if
+    lassign $txs th tl
+    dict set params tx_hi $th
+    dict set params tx_lo $tl
+    set g [model_gains $dir model_drop $params [list hi $p_mix lo $p_mix]]
+    if_run $dir model_if [list $header [file join $dir card.spice] [file join $here madder_model.spice]] $f_high_if
+    set miss {}
+    foreach r {hi lo} {
+        set drop [expr {[dict get $g $r] - [if_gain $dir model_if_$r.raw $f_high_if]}]
+        lappend miss [expr {$drop - [dict get $trans_drop $r]}]
+    }
+    return $miss
+}
+
 # The model's compression (dB, -30 dBm less the strong level) less the
-# transistors', each range, for the drains' cubic gd3s {hi lo}, k matched first.
-proc bench::comp_miss {dir params target trans_comp gd3s} {
+# transistors', each range, for the drains' triode coupling gtrs {hi lo} (A/V^2),
+# k matched first.
+proc bench::comp_miss {dir params target trans_comp gtrs} {
     variable p_comp
-    lassign $gd3s gh gl
-    dict set params gd3_hi $gh
-    dict set params gd3_lo $gl
+    lassign $gtrs gh gl
+    dict set params gtr_hi $gh
+    dict set params gtr_lo $gl
     set params [match_k $dir $params $target]
     set g [model_gains $dir model_comp $params $p_comp]
     set miss {}
@@ -133,16 +219,11 @@ proc bench::comp_miss {dir params target trans_comp gd3s} {
 }
 
 proc bench::main {} {
-    variable pi
     variable p_fit
     variable p_mix
     variable p_comp
     variable p_check
-    variable gd3_guess
-    variable comp_tol_db
-    variable levels
-    variable period
-    variable load_band
+    variable f_high_if
     variable header
     global root here
 
@@ -157,7 +238,8 @@ proc bench::main {} {
     spiceinit $dir $header $osdi
     set trans [list $header $netlist]
 
-    # transistors: LO held, then the level steps, then conversion at four levels
+    # transistors: LO held, then the level steps, then conversion at four levels and
+    # at a high IF
     spice::run $dir dcac [file join $here dcac.sp] $trans
     spice::run $dir levels [file join $here levels.sp] $trans
     foreach name {fit mix comp check} powers [list [list hi $p_fit lo $p_fit] \
@@ -168,6 +250,32 @@ proc bench::main {} {
             file rename -force [file join $dir conv_$r.raw] [file join $dir trans_${name}_$r.raw]
         }
     }
+    if_run $dir trans_if $trans $f_high_if
+
+    return [fit $dir]
+}
+
+# The fits and the comparison, from the transistors' runs in dir.
+proc bench::fit {dir} {
+    variable pi
+    variable p_fit
+    variable p_mix
+    variable p_comp
+    variable p_check
+    variable gtr_guess
+    variable gtr_max
+    variable gtr_grow
+    variable comp_tol_db
+    variable levels
+    variable period
+    variable load_band
+    variable buffer_band
+    variable f_high_if
+    variable tx_guess
+    variable tx_max
+    variable drop_tol_db
+    variable header
+    global root here
 
     set out {}
     set log [open [file join $dir fit.txt] w]
@@ -204,6 +312,7 @@ proc bench::main {} {
         set rl($r) [expr {1 / $g}]
         set ab($r) [fit::interp $fl $abf 100e6]
         set fhp($r) [fit::rising $fl $abf [expr {$ab($r) / sqrt(2)}]]
+        lassign [fit::pole $fl $abf {*}$buffer_band] ab0($r) fb($r) brms($r)
         set zlf($r) [expr {1 / [fit::mag [fit::interp $fl $yre 100e6] [fit::interp $fl $yim 100e6]]}]
         set z19 [expr {1 / [fit::mag [fit::interp $fl $yre 1.9e9] [fit::interp $fl $yim 1.9e9]]}]
 
@@ -260,18 +369,30 @@ proc bench::main {} {
         set rds($r) [expr {1 / (1 / $rl($r) - 1 / $rdc)}]
         set i1($r) [expr {(2 * $o(vdd) - $o(outp) - $o(outn)) / $rdc}]
         set idd($r) $o(idd)
+        set vdr($r) [expr {$o(vdd) - ($o(outp) + $o(outn)) / 2}]
+
+        # triode edge: the drain at which the tail follows it by half, and by a
+        # quarter, with the LO at its crest; the model's depth is the integral of a
+        # logistic slope with the same half and quarter points
+        set ed [fit::columns [file join $dir edge_$r.txt]]
+        lassign [fit::edge [dict get $ed outp] [dict get $ed tail]] half quarter
+        set vtr($r) [expr {[lindex [dict get $ed lop] 0] - $half}]
+        set wtr($r) [expr {($quarter - $half) / log(3)}]
+
         if {$r eq "hi"} {
             set vcm [expr {($o(ifp) + $o(ifn)) / 2}]
             set vos [expr {$o(ifp) - $o(ifn)}]
         }
     }
 
-    # the model with k = 1 and no drains' cubic at the fitting level
+    # the model with k = 1, kl = 1, no lag and no triode coupling at the fitting level
     set params [dict create gin $gin cin $cin tg $tg \
-        gm_hi $gm(hi) gm_lo $gm(lo) g3_hi $g3(hi) g3_lo $g3(lo) gd3_hi 0.0 gd3_lo 0.0 \
-        i1_hi $i1(hi) i1_lo $i1(lo) idd_hi $idd(hi) idd_lo $idd(lo) \
+        gm_hi $gm(hi) gm_lo $gm(lo) g3_hi $g3(hi) g3_lo $g3(lo) \
+        gtr_hi 0.0 gtr_lo 0.0 vtr_hi $vtr(hi) vtr_lo $vtr(lo) wtr_hi $wtr(hi) wtr_lo $wtr(lo) \
+        i1_hi $i1(hi) i1_lo $i1(lo) vdr_hi $vdr(hi) vdr_lo $vdr(lo) idd_hi $idd(hi) idd_lo $idd(lo) \
         vl [expr {($vl(hi) + $vl(lo)) / 2}] k_hi 1.0 k_lo 1.0 r_hi $rl(hi) r_lo $rl(lo) \
-        c $c(hi) ab $ab(hi) fhp $fhp(hi) vcm $vcm vos $vos]
+        tx_hi 0.0 tx_lo 0.0 kl_hi 1.0 kl_lo 1.0 \
+        c $c(hi) ab $ab0(hi) fhp $fhp(hi) tb [expr {1 / (2 * $pi * $fb(hi))}] vcm $vcm vos $vos]
     close $log
     set static [model_gains $dir model_fit $params [list hi $p_fit lo $p_fit]]
     foreach r {hi lo} {
@@ -281,16 +402,35 @@ proc bench::main {} {
         set comp($r) [expr {$tf($r) - $tc($r)}]
         set k0($r) [expr {pow(10, ($tf($r) - $m1($r)) / 20)}]
         dict set params k_$r $k0($r)
+
+        # LO ripple at the drains, running LO at -30 dBm: the transistors' over the
+        # model's with kl = 1
+        set rip($r) [ripple $dir trans_fit_$r.raw]
+        set kl($r) [expr {$rip($r) / [ripple $dir conv_$r.raw]}]
+        dict set params kl_$r $kl($r)
     }
 
-    # drains' cubic: the model's compression at the strong level matched to the
-    # transistors', with k refitted for each trial; then k last, with the cubic in
+    # The converted RF current's lag from the model's fall in gain between 100 and
+    # 400 MHz IF, then the drains' triode coupling from the model's compression at
+    # the strong level (k refitted for each trial), then k last.  The lag comes
+    # first: it sets how much of the RF current the drains carry converted.  The
+    # coupling then loads the drains a little at rest and flattens the fall again;
+    # drop_err_*_db prints what is left.
+    foreach r {hi lo} {
+        set tdrop($r) [expr {[gain $dir trans_mix_$r.raw] - [if_gain $dir trans_if_$r.raw $f_high_if]}]
+    }
+    set lag [fit::roots [list bench::drop_miss $dir $params [array get tdrop]] \
+        [list $tx_guess $tx_guess] $drop_tol_db 30 $tx_max]
+    dict set params tx_hi [lindex $lag 0]
+    dict set params tx_lo [lindex $lag 1]
+
     set target [list hi $tf(hi) lo $tf(lo)]
-    set gd3 [fit::roots [list bench::comp_miss $dir $params $target [array get comp]] \
-        [list [dict get $gd3_guess hi] [dict get $gd3_guess lo]] $comp_tol_db]
-    dict set params gd3_hi [lindex $gd3 0]
-    dict set params gd3_lo [lindex $gd3 1]
+    set coupling [fit::roots [list bench::comp_miss $dir $params $target [array get comp]] \
+        [list [dict get $gtr_guess hi] [dict get $gtr_guess lo]] $comp_tol_db 40 $gtr_max $gtr_grow]
+    dict set params gtr_hi [lindex $coupling 0]
+    dict set params gtr_lo [lindex $coupling 1]
     set params [match_k $dir $params $target]
+    lassign [drop_miss $dir $params [array get tdrop] $lag] derr(hi) derr(lo)
     foreach r {hi lo} {
         set k($r) [dict get $params k_$r]
     }
@@ -324,8 +464,11 @@ proc bench::main {} {
         comp_hi_db $comp(hi) comp_lo_db $comp(lo)
     lappend out gm_hi_ms [expr {$gm(hi) * 1e3}] gm_lo_ms [expr {$gm(lo) * 1e3}] \
         g3_hi_a_v3 $g3(hi) g3_lo_a_v3 $g3(lo) alpha_hi_v2 $alpha(hi) alpha_lo_v2 $alpha(lo) \
-        gd3_hi_a_v3 [dict get $params gd3_hi] gd3_lo_a_v3 [dict get $params gd3_lo] \
+        gtr_hi_a_v2 [dict get $params gtr_hi] gtr_lo_a_v2 [dict get $params gtr_lo] \
+        vtr_hi_v $vtr(hi) vtr_lo_v $vtr(lo) wtr_hi_mv [expr {1e3 * $wtr(hi)}] wtr_lo_mv [expr {1e3 * $wtr(lo)}] \
+        vdr_hi_v $vdr(hi) vdr_lo_v $vdr(lo) \
         k0_hi $k0(hi) k0_lo $k0(lo) \
+        ripple_hi_mv [expr {1e3 * $rip(hi)}] ripple_lo_mv [expr {1e3 * $rip(lo)}] kl_hi $kl(hi) kl_lo $kl(lo) \
         vl_hi_mv [expr {$vl(hi) * 1e3}] vl_lo_mv [expr {$vl(lo) * 1e3}] \
         vl_rms_hi $rms(hi) \
         k_hi $k(hi) k_lo $k(lo) \
@@ -333,6 +476,10 @@ proc bench::main {} {
         c_lo_pf [expr {$c(lo) * 1e12}] load_rms_hi $lrms(hi) \
         fp_hi_mhz [expr {1e-6 / (2 * $pi * $rl(hi) * $c(hi))}] \
         ab $ab(hi) ab_lo $ab(lo) fhp_mhz [expr {$fhp(hi) * 1e-6}] \
+        ab0 $ab0(hi) fb_mhz [expr {$fb(hi) * 1e-6}] buffer_rms $brms(hi) \
+        tx_hi_ps [expr {1e12 * [dict get $params tx_hi]}] tx_lo_ps [expr {1e12 * [dict get $params tx_lo]}] \
+        trans_drop_hi_db $tdrop(hi) trans_drop_lo_db $tdrop(lo) \
+        drop_err_hi_db $derr(hi) drop_err_lo_db $derr(lo) \
         i1_hi_ma [expr {$i1(hi) * 1e3}] i1_lo_ma [expr {$i1(lo) * 1e3}] \
         idd_hi_ma [expr {$idd(hi) * 1e3}] idd_lo_ma [expr {$idd(lo) * 1e3}] \
         vr_hi_v [expr {$i1(hi) * $rl(hi) / 2}] \
@@ -380,6 +527,10 @@ proc bench::ifresp {} {
     return $out
 }
 
+# sourced by the tests, the procedures alone
+if {![meas::is_main [info script]]} {
+    return
+}
 set mode [expr {[lindex $argv 0] eq "ifresp" ? "ifresp" : "main"}]
 if {[catch {bench::$mode} out]} {
     puts stderr "model bench: $out"

@@ -16,7 +16,7 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
 .control
-save xdut.g ifp ifn
+save xdut.g xdut.outp xdut.outn ifp ifn
 foreach rv 1 0
   if $rv = 0
     alter vrng dc = 0
@@ -27,7 +27,9 @@ foreach rv 1 0
   end
   tran 20p 30n 0 20p
   let vg = v(xdut.g)
-  write conv_{$range}.raw vg ifp ifn
+  let outp = v(xdut.outp)
+  let outn = v(xdut.outn)
+  write conv_{$range}.raw vg ifp ifn outp outn
 end
 .endc
 .end

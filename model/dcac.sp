@@ -3,7 +3,9 @@ madder model bench: LO held at DC, steering curve, operating point and AC
 * AC from rf, LO balanced, probes g, tail, outp, outn and ifp: each drain carries half of
 * M1's current, as on average with the LO running.  A static steered state is not used
 * for gm: all of I1 in one load drops that drain about 0.35 V more and the switch enters
-* triode.  A +-1 A AC current into outp and outn gives the load and the buffer.
+* triode.  A +-1 A AC current into outp and outn gives the load and the buffer.  Last,
+* the LO held at its crest on the p side (1.10 V, 0.80 V) and a DC current into outp swept
+* to walk that drain down through the switch's triode edge, where the tail follows it.
 * High range, then low range.
 Vdd vdd 0 {vdd}
 Vrf rfs 0 dc 0 ac 0
@@ -83,6 +85,16 @@ foreach rv 1 0
   wrdata acload_{$range}.txt outd_re outd_im ifd_re ifd_im
   alter iinp acmag = 0
   alter iinn acmag = 0
+
+  * triode edge, LO at its crest
+  alter vlo dc = 0.3
+  dc iinp 3m -6m -20u
+  let outp = v(xdut.outp)
+  let tail = v(xdut.tail)
+  let lop = v(lop)
+  wrdata edge_{$range}.txt outp tail lop
+  alter iinp dc = 0
+  alter vlo dc = 0
 end
 .endc
 .end

@@ -178,6 +178,43 @@ proc fit::cubic {amps ratios {hi 0.3}} {
     return [expr {$sxy / $sxx}]
 }
 
+# A gain magnitude ms against fs falling as one pole: 1 / m^2 = a + b f^2, least
+# squares over fmin..fmax.  Returns {a0 fp rms}: the gain below the pole
+# 1 / sqrt(a), the pole sqrt(a / b), and the relative rms error of the fitted m.
+# Fewer than three points, or no pole below 100 fmax (no fall), is an error.
+proc fit::pole {fs ms fmin fmax} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach f $fs m $ms {
+        if {$f < $fmin || $f > $fmax} continue
+        set x [expr {$f * $f}]
+        set y [expr {1.0 / ($m * $m)}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+        incr n
+    }
+    if {$n < 3} {
+        error "pole fit: $n points in \[$fmin, $fmax\] Hz"
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    if {!($a > 0) || !($b > 0) || sqrt($a / $b) > 100 * $fmax} {
+        error "pole fit: a $a and b $b give no pole below [expr {100 * $fmax}] Hz"
+    }
+    set e 0.0
+    foreach f $fs m $ms {
+        if {$f < $fmin || $f > $fmax} continue
+        set r [expr {1.0 / sqrt($a + $b * $f * $f) / $m - 1}]
+        set e [expr {$e + $r * $r}]
+    }
+    return [list [expr {1.0 / sqrt($a)}] [expr {sqrt($a / $b)}] [expr {sqrt($e / $n)}]]
+}
+
 # First frequency, going up, at which ys rises through level; log-linear
 # interpolation in f.  None is an error.
 proc fit::rising {fs ys level} {
@@ -193,14 +230,62 @@ proc fit::rising {fs ys level} {
     }
     error "no rise through $level between [lindex $fs 0] and [lindex $fs end] Hz"
 }
+
+# Triode edge of a switch from a DC sweep of its drain: the tail's voltage ts
+# against the drain's vs (any order).  The tail's slope against the drain, by
+# central differences on a step (V) grid, rises from near zero in saturation
+# towards one in triode.  Returns {half quarter}, the drain voltages at which,
+# going down, the slope first reaches 0.5 and 0.25.  Fewer than ten points, a
+# slope already at 0.25 at the top of the sweep, or no rise to 0.5 is an error.
+proc fit::edge {vs ts {step 0.01}} {
+    if {[llength $vs] < 10 || [llength $vs] != [llength $ts]} {
+        error "edge: [llength $vs] drain and [llength $ts] tail voltages"
+    }
+    set pts [lsort -real -index 0 [lmap v $vs t $ts {list $v $t}]]
+    set xs [lmap p $pts {lindex $p 0}]
+    set ys [lmap p $pts {lindex $p 1}]
+    set grid {}
+    for {set v [expr {[lindex $xs 0] + $step}]} {$v <= [lindex $xs end] - $step} {set v [expr {$v + $step}]} {
+        lappend grid $v
+    }
+    set slopes [lmap v $grid {
+        expr {([interp $xs $ys [expr {$v + $step}]] - [interp $xs $ys [expr {$v - $step}]]) / (2 * $step)}
+    }]
+    if {[llength $grid] < 3} {
+        error "edge: the sweep spans less than [expr {3 * $step}] V"
+    }
+    if {[lindex $slopes end] >= 0.25} {
+        error "edge: the tail's slope is already [format %.3f [lindex $slopes end]] at the top of the sweep"
+    }
+    set out {}
+    foreach level {0.5 0.25} {
+        set found ""
+        for {set i [expr {[llength $grid] - 1}]} {$i > 0} {incr i -1} {
+            set s1 [lindex $slopes $i]
+            set s0 [lindex $slopes [expr {$i - 1}]]
+            if {$s0 >= $level} {
+                set v1 [lindex $grid $i]
+                set v0 [lindex $grid [expr {$i - 1}]]
+                set found [expr {$v0 + ($v1 - $v0) * ($level - $s0) / ($s1 - $s0)}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "edge: the tail's slope does not rise through $level below [format %.3f [lindex $grid end]] V"
+        }
+        lappend out $found
+    }
+    return $out
+}
+
 # Roots of independent increasing functions f_i(x) over x >= 0, solved side
 # by side: cmd takes a list of x (one a function) and returns the list of
 # f_i(x_i).  A function already at or above zero at x = 0 keeps x = 0.  The
-# others start at their guess, grow fourfold until f_i turns positive, then
+# others start at their guess, grow by grow until f_i turns positive, then
 # close the bracket by regula falsi (Illinois), to |f_i| <= tol.  Returns the
-# list of x.  A bracket not found within maxit calls, a non-finite value or a
-# list of the wrong length is an error.
-proc fit::roots {cmd guesses {tol 0.005} {maxit 30}} {
+# list of x.  A bracket not found within maxit calls or below xmax, a
+# non-finite value or a list of the wrong length is an error.
+proc fit::roots {cmd guesses {tol 0.005} {maxit 30} {xmax Inf} {grow 4.0}} {
     set n [llength $guesses]
     set calls 0
     set f0 [Call $cmd [lrepeat $n 0.0] $n]
@@ -246,7 +331,10 @@ proc fit::roots {cmd guesses {tol 0.005} {maxit 30}} {
                 set side 1
             }
             if {$hi eq ""} {
-                set xn [expr {4 * $xi}]
+                set xn [expr {$grow * $xi}]
+                if {$xn > $xmax} {
+                    error "roots: no root below $xmax (x $x, f $f)"
+                }
             } else {
                 set xn [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
             }

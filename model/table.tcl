@@ -17,6 +17,10 @@ set sections {
         model_strong_lo_db {model gain, low range, -14 dBm (dB)} %.2f
         trans_strong_lo_db {transistor gain, low range, -14 dBm (dB)} %.2f
         strong_err_lo_db {model less transistors, low range, -14 dBm (dB)} %+.3f
+        trans_drop_hi_db {transistors' fall from 100 to 400 MHz IF, high range (dB)} %.2f
+        drop_err_hi_db {model less transistors, that fall, high range (dB)} %+.3f
+        trans_drop_lo_db {transistors' fall from 100 to 400 MHz IF, low range (dB)} %.2f
+        drop_err_lo_db {model less transistors, that fall, low range (dB)} %+.3f
     }
     "Fitted parameters" {
         gm_hi_ms {gm, high range (mS)} %.1f
@@ -25,19 +29,32 @@ set sections {
         g3_lo_a_v3 {g3, low range (A/V^3)} %.4f
         comp_hi_db {transistors' compression, high range, -19 dBm (dB)} %.3f
         comp_lo_db {transistors' compression, low range, -12 dBm (dB)} %.3f
-        gd3_hi_a_v3 {gd3, high range (A/V^3)} %.5f
-        gd3_lo_a_v3 {gd3, low range (A/V^3)} %.5f
+        gtr_hi_a_v2 {triode coupling gtr, high range (A/V^2)} %.4f
+        gtr_lo_a_v2 {triode coupling gtr, low range (A/V^2)} %.4f
+        vtr_hi_v {triode edge vtr, high range (V)} %.3f
+        vtr_lo_v {triode edge vtr, low range (V)} %.3f
+        wtr_hi_mv {edge width wtr, high range (mV)} %.1f
+        wtr_lo_mv {edge width wtr, low range (mV)} %.1f
+        vdr_hi_v {drains' drop at rest, high range (V)} %.3f
+        vdr_lo_v {drains' drop at rest, low range (V)} %.3f
         vl_hi_mv {VL, high range (mV)} %.0f
         vl_lo_mv {VL, low range (mV)} %.0f
+        ripple_hi_mv {transistors' LO ripple a side, high range (mV)} %.0f
+        kl_hi {kl, high range} %.3f
+        kl_lo {kl, low range} %.3f
+        tx_hi_ps {tx, high range (ps)} %.1f
+        tx_lo_ps {tx, low range (ps)} %.1f
         k_hi {k, high range} %.3f
         k_lo {k, low range} %.3f
-        k0_hi {k without the drains' cubic, high range} %.3f
-        k0_lo {k without the drains' cubic, low range} %.3f
+        k0_hi {k before the lag and the triode coupling, high range} %.3f
+        k0_lo {k before the lag and the triode coupling, low range} %.3f
         r_hi_ohm {R, high range (ohm)} %.0f
         r_lo_ohm {R, low range (ohm)} %.0f
         c_pf {C (pF)} %.3f
         fp_hi_mhz {IF pole, high range (MHz)} %.0f
         ab {A_b at 100 MHz} %.3f
+        ab0 {A_b below its pole} %.3f
+        fb_mhz {buffer's pole (MHz)} %.0f
         fhp_mhz {AC coupling corner (MHz)} %.2f
         i1_hi_ma {I1, high range (mA)} %.2f
         i1_lo_ma {I1, low range (mA)} %.2f

@@ -134,6 +134,25 @@ test fit-7.6 {roots: a zero guess for an unsolved function is an error} -body {
     fit::roots [list compression_miss {0.2} {0.1}] {0}
 } -returnCodes error -match glob -result {roots: guess 0 must be positive}
 
+test fit-7.7 {roots: a bracket not found below xmax is an error, before maxit} -body {
+    proc flat {xs} {lmap x $xs {expr {-1.0 + 0.0 * $x}}}
+    fit::roots flat {1e-3} 0.005 30 1.0
+} -returnCodes error -match glob -result {roots: no root below 1.0*}
+
+test fit-7.8 {roots: a root below xmax is found as without it} -body {
+    set t [expr {-20 * log10(1 - 0.75 * 1.5 * 0.04)}]
+    lassign [fit::roots [list compression_miss {0.2} [list $t]] {1e-3} 1e-6 30 10.0] x
+    expr {abs($x / 1.5 - 1) < 1e-3}
+} -result 1
+
+test fit-7.9 {roots: a function that peaks and falls: fourfold steps over it, 1.5 finds its first root} -body {
+    # positive only between 1.2 and 1.8; from 0.5, fourfold goes to 2 and beyond
+    proc hump {xs} {lmap x $xs {expr {0.09 - ($x - 1.5) * ($x - 1.5)}}}
+    set rc [catch {fit::roots hump {0.5} 1e-6 30 10.0} msg]
+    lassign [fit::roots hump {0.5} 1e-6 60 10.0 1.5] x
+    list $rc [string match "roots: no root below 10.0*" $msg] [near $x 1.2 1e-4]
+} -result {1 1 1}
+
 test fit-8.1 {worst: the error farther from zero, in both orders and signs} -body {
     list [fit::worst 0.1 -0.3] [fit::worst -0.3 0.1] [fit::worst 0.25 -0.05] [fit::worst -0.05 0.25]
 } -result {-0.3 -0.3 0.25 0.25}
@@ -141,6 +160,55 @@ test fit-8.1 {worst: the error farther from zero, in both orders and signs} -bod
 test fit-8.2 {worst: a garbled error is an error} -body {
     fit::worst 0.1 {}
 } -returnCodes error -match glob -result {worst: '' is not a finite number}
+
+# Triode edge: a tail whose slope against the drain is a logistic step down,
+# 0.5 at 0.5 V and 0.25 at 0.5 + 0.06 ln 3 V, swept downwards as the deck does.
+proc edge_tail {v} {
+    expr {0.2 + $v - 0.06 * log(1 + exp(($v - 0.5) / 0.06))}
+}
+set ev {}
+for {set i 240} {$i >= 20} {incr i -1} {
+    lappend ev [expr {$i * 0.005}]
+}
+
+test fit-9.1 {edge: a logistic slope gives its half and quarter points} -body {
+    lassign [fit::edge $ev [lmap v $ev {edge_tail $v}]] half quarter
+    list [expr {abs($half - 0.5) < 1e-3}] [expr {abs($quarter - (0.5 + 0.06 * log(3))) < 2e-3}]
+} -result {1 1}
+
+test fit-9.2 {edge: a tail that never follows the drain is an error} -body {
+    fit::edge $ev [lmap v $ev {expr {0.45 + 0.05 * $v}}]
+} -returnCodes error -match glob -result {edge: the tail's slope does not rise through 0.5*}
+
+test fit-9.3 {edge: a sweep that starts in triode is an error} -body {
+    fit::edge $ev [lmap v $ev {expr {0.9 * $v}}]
+} -returnCodes error -match glob -result {edge: the tail's slope is already 0.900 at the top*}
+
+test fit-9.4 {edge: too few points is an error} -body {
+    fit::edge {0.5 0.6 0.7} {0.4 0.45 0.5}
+} -returnCodes error -match glob -result {edge: 3 drain and 3 tail voltages}
+
+# a buffer's gain: 0.81 below a 1.2 GHz pole, with a 2 MHz AC coupling
+set bf {}
+set bm {}
+for {set e 60} {$e <= 95} {incr e} {
+    set f [expr {pow(10, $e / 10.0)}]
+    lappend bf $f
+    lappend bm [expr {0.81 * $f / hypot($f, 2e6) / hypot(1, $f / 1.2e9)}]
+}
+
+test fit-10.1 {pole: 0.81 below a 1.2 GHz pole, read over 100 MHz to 1 GHz} -body {
+    lassign [fit::pole $bf $bm 100e6 1e9] a0 fp rms
+    list [near $a0 0.81 1e-4] [expr {abs($fp / 1.2e9 - 1) < 1e-3}] [expr {$rms < 1e-4}]
+} -result {1 1 1}
+
+test fit-10.2 {pole: a flat gain has no pole, an error} -body {
+    fit::pole $bf [lmap f $bf {expr {0.8}}] 100e6 1e9
+} -returnCodes error -match glob -result {pole fit: a * and b * give no pole below*}
+
+test fit-10.3 {pole: a band with fewer than three points is an error} -body {
+    fit::pole $bf $bm 1e9 1.1e9
+} -returnCodes error -match glob -result {pole fit: * points in*}
 
 set cdir [outdir fit]
 
@@ -172,6 +240,104 @@ test fit-5.3 {columns: nan is an error} -body {
 test fit-5.4 {columns: a missing file is an error} -body {
     fit::columns [file join $cdir none.txt]
 } -returnCodes error -match glob -result {*missing}
+
+# The model bench's own procedures, in a child interpreter so that the stubs
+# below stay there.
+proc bench_interp {} {
+    set i [interp create]
+    $i eval [list set argv0 test]
+    $i eval [list set argv {}]
+    $i eval [list source [file join $::root model bench.tcl]]
+    return $i
+}
+
+# An ifresp deck's output at 400 MHz IF (RF 2.2 GHz): the IF amplitude grows by
+# grow over each 10 ns.
+proc if_file {path gain_db grow} {
+    set t [gen::grid 0 32.5e-9 5e-12]
+    set pi [expr {acos(-1.0)}]
+    set aif [expr {0.01 * pow(10, $gain_db / 20.0)}]
+    set half [lmap tc $t {expr {0.5 * $aif * (1 + $grow * $tc / 10e-9) * sin(2 * $pi * 400e6 * $tc)}}]
+    gen::tran $path $t [list v(vg) [gen::wave $t {{0.6 0} {0.01 2.2e9}}] \
+        v(ifp) [lmap h $half {expr {0.7 + $h}}] v(ifn) [lmap h $half {expr {0.7 - $h}}]]
+}
+
+test fit-11.1 {if_gain: a 6 dB gain at 400 MHz IF, RF 2.2 GHz, read over the last 10 ns} -body {
+    if_file [file join $cdir if_good.raw] 6.0 0.0
+    set i [bench_interp]
+    set g [$i eval [list bench::if_gain $cdir if_good.raw 400e6]]
+    interp delete $i
+    near $g 6.0 1e-3
+} -result 1
+
+test fit-11.2 {if_gain: an IF still growing by 2% a window is not settled} -body {
+    if_file [file join $cdir if_grow.raw] 6.0 0.02
+    set i [bench_interp]
+    set rc [catch {$i eval [list bench::if_gain $cdir if_grow.raw 400e6]} msg]
+    interp delete $i
+    list $rc [string match "not settled: gain at 400.0 MHz IF*" $msg]
+} -result {1 1}
+
+test fit-11.4 {ripple: half of outp - outn at 1.8 GHz over the last 10 ns} -body {
+    set t [gen::grid 0 30e-9 5e-12]
+    set p [file join $cdir ripple.raw]
+    gen::tran $p $t [list v(vg) [gen::wave $t {{0.6 0}}] \
+        v(outp) [gen::wave $t {{0.86 0} {-0.098 1.8e9} {0.02 100e6}}] \
+        v(outn) [gen::wave $t {{0.86 0} {0.098 1.8e9} {-0.02 100e6}}]]
+    set i [bench_interp]
+    set a [$i eval [list bench::ripple $cdir ripple.raw]]
+    interp delete $i
+    near $a 0.098 1e-4
+} -result 1
+
+test fit-11.5 {match_k: a gain that grows half as fast as k converges by its slope} -body {
+    set i [bench_interp]
+    # stub: gain 20 log10(k) / 2 + 3 dB in both ranges, k = 1 at first
+    $i eval {
+        proc bench::model_gains {dir name params powers} {
+            set g {}
+            foreach r {hi lo} {
+                lappend g $r [expr {10 * log10([dict get $params k_$r]) + 3.0}]
+            }
+            return $g
+        }
+    }
+    set p [$i eval {bench::match_k d {k_hi 1.0 k_lo 1.0} {hi 4.0 lo 2.0}}]
+    interp delete $i
+    list [near [dict get $p k_hi] [expr {pow(10, 0.1)}] 1e-3] [near [dict get $p k_lo] [expr {pow(10, -0.1)}] 1e-3]
+} -result {1 1}
+
+test fit-11.6 {match_k: a gain that k cannot move does not converge, an error} -body {
+    set i [bench_interp]
+    $i eval {
+        proc bench::model_gains {dir name params powers} {return {hi 3.0 lo 3.0}}
+    }
+    set rc [catch {$i eval {bench::match_k d {k_hi 1.0 k_lo 1.0} {hi 4.0 lo 3.0}}} msg]
+    interp delete $i
+    list $rc [string match "k did not converge*" $msg]
+} -result {1 1}
+
+test fit-11.3 {drop_miss: the model's fall less the transistors', each range, with the lags set} -body {
+    set i [bench_interp]
+    # stubs: 100 MHz gains 8 and 2 dB; the 400 MHz gain falls 1 dB per 10 ps of lag
+    $i eval {
+        proc bench::model_gains {dir name params powers} {
+            set ::seen $params
+            return {hi 8.0 lo 2.0}
+        }
+        proc bench::if_run {dir name includes fif} {}
+        proc bench::if_gain {dir name fif} {
+            set r [expr {[string match *_hi.raw $name] ? "hi" : "lo"}]
+            set base [expr {$r eq "hi" ? 8.0 : 2.0}]
+            return [expr {$base - 1.5 - 1e11 * [dict get $::seen tx_$r]}]
+        }
+        set bench::header h
+    }
+    set miss [$i eval {bench::drop_miss d {tx_hi 0 tx_lo 0 k_hi 1} {hi 2.0 lo 1.75} {5e-12 1e-11}}]
+    set seen [$i eval {set ::seen}]
+    interp delete $i
+    list [near [lindex $miss 0] 0.0 1e-9] [near [lindex $miss 1] 0.75 1e-9] [dict get $seen tx_lo]
+} -result {1 1 1e-11}
 
 test fit-6.1 {model bench: without the sign-off's environment it exits 1 and prints no figure} -body {
     set saved [array get ::env SIGNOFF_*]

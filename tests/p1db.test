@@ -156,4 +156,15 @@ test p1db-2.11 {the steps need not start at -20 dBm: a sweep from -12 dBm gives 
     list $rc [near [dict get [figures $so] p1db_dbm] -9.4 0.02]
 } -result {0 1}
 
+test p1db-3.1 {the plot's points: each range's own steps, NaN where a range has none} -body {
+    set u [outdir p1db_points]
+    sweep $u lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
+    sweep $u hi {8.0 8.0 8.0 8.0 8.0 8.0 8.3 8.5 7.6 6.8 7.2 6.0 5.0 4.0 3.0 2.0}
+    foreach m {20 19 18 17 16 15 14 13} {file delete [file join $u p1db_lo_m$m.raw]}
+    set rows [split [string trim [exec [info nameofexecutable] [file join $::root meas p1db_points.tcl] $u]] \n]
+    lassign [split [lindex $rows 2] ,] p20 h20 l20
+    lassign [split [lindex $rows 10] ,] p12 h12 l12
+    list [lindex $rows 0] [llength $rows] $p20 [near $h20 8.0 0.02] $l20 $p12 [near $h12 6.8 0.02] [near $l12 2.0 0.02]
+} -result {pin_dbm,gain_hi_db,gain_lo_db 17 -20 1 NaN -12 1 1}
+
 cleanupTests

@@ -4,6 +4,9 @@
 if (!exists("data")) data = "build/model/pin.csv"
 if (!exists("out")) out = "doc/plots/gain_pin.png"
 if (!exists("trans")) trans = "build/model/pin_trans.csv"
+# the runs behind the two sets, printed under the title
+if (!exists("model_run")) model_run = "model: make sweeps on the card of make card"
+if (!exists("trans_run")) trans_run = "transistors: p1db bench at tt, extracted, signoff run signoff/madder.toml"
 
 set datafile separator comma
 set datafile columnheaders
@@ -32,6 +35,7 @@ do for [i = 1:2] {
 set terminal pngcairo size 640,420 font "sans,10"
 set output out
 
+set title sprintf("%s\n%s", model_run, trans_run) font "sans,8" noenhanced
 set xlabel "available RF input power (dBm)"
 set ylabel "conversion gain (dB)"
 set xrange [-40:0]
