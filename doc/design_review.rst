@@ -5,8 +5,10 @@ Every finding of the design reviews of madder-downmix, with its failing case,
 severity, the fix (or the reason for none) and the test or run that covers it.
 R1 to R8 come from the review of the plan, R9 to R15 from the review of the
 first circuit, R16 to R20 from the review of the plan for the layout and the
-model (madder-downmix: design review of the plan, its three tables), and S1 is
-case 1 of the second review of the plan.  Figures name their run.  "CI run"
+model (madder-downmix: design review of the plan, its three tables), S1 is
+case 1 of the second review of the plan, R21 to R26 come from the review of
+the drawn mixer and its model, and Q1 to Q5 from the review of the plan for
+the quadrature mixer.  Figures name their run.  "CI run"
 means the ``signoff run`` of ``make check`` whose table stands in the README,
 where every row is judged on the extracted layout; "schematic sweep" means
 ``signoff sim build/crossings.toml mix op p1db --schematic`` over the five
@@ -194,3 +196,135 @@ record or a document is in the wrong form.
      - rng also switches the source degeneration Rs into M1, and Rr into the
        reference leg; project row p1db_headroom (at least 3 dB)
      - p1db bench in both ranges at every corner: 3.10 dB at ss_cold, the least, in the CI run
+   * - R21
+     - The model's compression is M1's alone, so its P1dB and intercept do not
+       describe the mixer
+     - tt, the CI run at 688ad85 against `make sweeps`: the model's P1dB -4.6
+       dBm (high range) and -6.0 dBm (low range) against the p1db bench's
+       -14.5 and -9.25 dBm.  g3 is fitted with the LO held balanced, where the
+       drains never swing
+     - high
+     - A triode coupling between the drains in model/madder.va, its edge from a
+       DC sweep of a drain with the LO at its crest and its strength fitted by
+       the model bench from running-LO conversion at -19 dBm (high range) and
+       -12 dBm (low range) at each corner, k fitted last (The behavioural
+       model)
+     - row model_strong (model less transistors at -21 and -14 dBm, within
+       0.5 dB) at every corner: @STRONG@ in the CI run; `make sweeps` at tt:
+       P1dB -14.52 and -9.13 dBm against -14.50 and -9.25 dBm, IIP3 0.61 dBm
+       against -0.02 dBm
+   * - R22
+     - The sign-off ran past the specification's 30 minutes, and the quadrature
+       mixer would double it
+     - the CI run at 688ad85: 2549 s, of which the p1db bench took about 26
+       minutes a corner (32 transients of 60 ns at a 5 ps step on the flat
+       extraction)
+     - high
+     - Each range and level is its own transient from its own operating point,
+       settled by the post's two-window check alone; windows of one IF period
+       (10 ns); tmax 10 ps for p1db and 20 ps for the other benches, the
+       largest that held each figure within 0.05 dB of 5 ps; p1db runs only
+       the -30 dBm reference and 1 dB steps that bracket each range's P1dB
+       (design notes, The transient plan)
+     - @R22RUN@
+   * - R23
+     - The high range compresses at the pair's drains, which the design notes
+       left unisolated (design failure 17)
+     - tt, high range, -15 dBm: gate to drains -0.71 dB; the drains' trough
+       at 0.49 V, 0.61 V under the 1.10 V LO crest (the review's "0.49 V
+       under" is the trough's own voltage, by the stage run)
+     - medium
+     - The stage-by-stage run in the design notes (design failure 17): the high
+       range compresses at the drains, the low range in M1 and the drains;
+       the model follows it (R21)
+     - the stage run at tt and ff_hot, both ranges, extracted (design failure
+       17): every range reaches its P1dB with the drains' trough within
+       0.06 V of the conducting switch's triode edge
+   * - R24
+     - The thinnest margins were never run at the crossings on the extraction
+     - step 7.32 dB at ff_cold (0.18 dB from 7.5) and headroom 3.10 dB at
+       ss_cold (0.10 dB from 3) in the CI run at 688ad85; the 24 crossings ran
+       on the schematic only
+     - medium
+     - mix, op and p1db once at the 24 crossings on the extraction (design
+       notes, Crossings)
+     - the crossings run on the extraction at commit 4f157f2 (design notes,
+       Crossings): every binding row met at all 24; least margins step 0.18 dB
+       (ff_cold) and headroom 0.12 dB (ss_cold), both at locked corners
+   * - R25
+     - I1 over Iref leaves its 9 to 11 band at hot fast crossings with
+       worst-case passives, cause unknown
+     - ff, 1.08 V, 85 C, worst-case passives: 11.31 (schematic sweep)
+     - low
+     - Cause found by scratch runs (design failure 21): Mref's Vds is its own
+       Vgs, 0.18 V under M1's tail there, and a unit's current rises 0.68 per
+       volt of Vds; an ideal source holding the two Vds equal gives 10.00 at
+       every crossing.  Not mended: the mend needs a regulating amplifier in
+       the bias, not designed yet; the row is a stretch row met at every locked
+       corner
+     - op_i1_ratio at the extracted crossings: 11.30 and 11.02 at the two hot
+       fast crossings with worst-case passives, listed in signoff/pending
+   * - R26
+     - The p1db bench could interpolate the high range's P1dB across a 10 dB gap
+     - ff, 1.08 V, 85 C, worst-case passives (schematic sweep): the high
+       range's P1dB -20.6 dBm lay below the first step at -20 dBm, so the
+       crossing was drawn between the -30 dBm reference and -20 dBm
+     - medium
+     - The high range's steps start at -24 dBm and the low range's at
+       -15 dBm, 1 dB apart; meas::p1db_cross fails on a crossing before the
+       first step after the reference or in a gap wider than the step
+     - tcltest cases p1db-1.5 (a crossing between the reference and the first
+       step) and p1db-1.7 (a gap wider than the step), each expecting
+       meas::p1db_cross's error; p1db-2.8 to 2.11 on the post; the extracted crossings: no crossing fell before its first step or in a
+       gap; the headroom at ff, 1.08 V, 85 C, wcs reads 7.40 dB
+   * - Q1
+     - The plan's example order of M1's units splits them six to four between
+       the quadrature channels
+     - I Q Q I I, Mref, I I Q Q I: three I and two Q on each side, a current
+       ratio of 1.5 (IRR about 14 dB, hand estimate)
+     - high
+     - Five and five with both centroids on Mref.  This comes with the
+       quadrature mixer's layout
+     - not yet built: LVS of the drawn madder_iq and its IRR rows, with the
+       quadrature mixer
+   * - Q2
+     - A compression term on the drain voltage also moves the small-signal
+       gain, because the drains carry the LO ripple at every level
+     - tt, high range: about 0.5 dB off the -40 dBm gain by hand estimate, if k
+       were fitted before the term
+     - medium
+     - k is fitted last, with the drains' term already in the model
+       (The behavioural model, How the bench fits it)
+     - model_gain at every corner in the CI run: @GAIN@, with the drains'
+       coupling in the model
+   * - Q3
+     - The rule for the LO at the buffer was mis-worked in the quadrature
+       plan, and both of its remedies break a row
+     - 0.5 mA sinks allow 22 mV of LO at the buffer, not 35 mV; four 1.05 mA
+       sinks take 8.9 mW against 7.7 mW (hand working)
+     - medium
+     - Sinks near 0.7 mA, the drains' ripple as in madder, and each
+       follower's least current printed at every corner.  This comes with
+       the quadrature mixer
+     - not yet built: the power row of madder_iq and the followers' least
+       current, with the quadrature mixer
+   * - Q4
+     - Mean less three sigma of IRR in dB fails a sound design
+     - with mismatch dominant the spread of IRR in dB is about 9.7 dB, so a
+       30 dB row would need the gain error's sigma under 0.43% (hand working)
+     - medium
+     - Rows on the gain error (0.25 dB) and phase error (2 degrees), mean
+       plus and minus three sigma over 20 seeds, each seed's IRR printed.
+       This comes with the quadrature mixer
+     - not yet built: the gain and phase error rows of madder_iq, 20 seeds at
+       tt
+   * - Q5
+     - The settling rule of the quadrature plan and the new seeds do not fit
+       CI's time
+     - 40 seed transients of 287 ns on the quadrature extraction, about 5
+       hours of one core (hand estimate)
+     - high
+     - The same transient plan as R22: each range and tone from its own
+       operating point, settled by the two-window check alone; the seconds of
+       each bench in the design notes
+     - @Q5RUN@

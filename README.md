@@ -85,19 +85,22 @@ and ff_hot, and the planted layout fault caught.  CI's wall time was 2549 s.
 - No antenna check (the sign-off does not run antenna rules).
 - The noise figure is an estimate with the LO frozen at 16 phases; ngspice has
   no periodic noise analysis.
-- The crossings of the specification's ranges (24 corners) run on the
-  schematic outside CI, once; their table is in the design notes.
+- The crossings of the specification's ranges (24 corners) run outside CI,
+  once on the schematic and once on the extraction; their table is in the
+  design notes.  The stretch row op_i1_ratio leaves its band at two of them
+  (listed in signoff/pending, design notes, design failure 21).
 - The op bench (the frozen-path gain) is not run by `signoff run`, since no
   row reads it; the design notes name the run that made its figures.
-- The model's compression and intercept are not held to the transistors (the
-  model is held to the small-signal gain); the datasheet says how far they
-  are off.
+- The model's P1dB, IIP3 and IF response are compared with the transistors'
+  at tt only, outside CI (`make sweeps`, `make ifresp`); CI holds the model's
+  gain at -40 dBm and at one strong level a range at every corner (rows
+  model_gain and model_strong).
 
 ## Use
 
 On a fresh machine with the tools below:
 
-    make sim      # the layout, then the mix bench at the typical corner on its extraction
+    make sim      # the layout and the model, then the mix bench at the typical corner on its extraction
     make check    # the layout, the tcltest suite, then `signoff run` on each configuration in signoff/
 
 `make layout` draws the mixer into build/layout/ and prints Magic's DRC count;
@@ -105,13 +108,14 @@ On a fresh machine with the tools below:
 alone; `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner;
 `make table` writes the results tables of this file and of the datasheet from
 the last `signoff run signoff/madder.toml`.  `.ci/run` installs what it uses and
-calls `make check`.
+calls `make sim`, as a new user would, then `make check`.
 
 For the datasheet, outside CI: `make card` fits the model to the extraction at
 tt and writes model/madder_tt.spice; `make sweeps` runs the long sweeps on that
-card; `make corners` runs the mix bench at every corner for power and the LO at
-the IF output; `make plots` draws doc/plots/*.png (it needs gnuplot, Debian's
-gnuplot-nox, and the build folders of the runs above).
+card; `make ifresp` runs the transistors' gain against IF at tt; `make corners`
+runs the mix bench at every corner for power and the LO at the IF output;
+`make plots` draws doc/plots/*.png (it needs gnuplot, Debian's gnuplot-nox,
+and the build folders of the runs above).
 
 ## Interface
 

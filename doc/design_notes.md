@@ -364,15 +364,52 @@ attempt's change named in the entry).
     compression, and g3 = 0 where the slope shows no compression.  The model's
     pole under the fault then read 125 MHz (ss_cold) to 165 MHz (ff_hot) in
     the CI run.
-17. **The model's compression is M1's alone** (`make sweeps` at tt, against
-    the p1db bench of the CI run).  The transistors compress much earlier.
-    The likely cause, not isolated by a run, is at the drains, where the IF
-    swing on top of the LO ripple pushes the conducting switch towards triode;
-    a level sweep with the LO held makes no IF, so it cannot see that.  The model's P1dB sits 3.3 dB above the transistors' in the low
-    range (-6.0 against -9.25 dBm) and 9.9 dB above in the high range (-4.6
-    against -14.5 dBm) (The behavioural model, Long sweeps).  Not
-    mended: the model is held to the small-signal gain, where it agrees within
-    0.1 dB at every corner.
+17. **The model's compression was M1's alone** (`make sweeps` at tt, against
+    the p1db bench of the CI run).  The model's P1dB sat 3.3 dB above the
+    transistors' in the low range and 9.9 dB above in the high range.  A
+    stage-by-stage copy of the p1db deck (outp, outn, g, tail, ifp, ifn and
+    the supply current saved at each level; a scratch configuration that
+    included signoff/madder.toml, `signoff sim` at tt and ff_hot on the
+    extraction, run folder build/hmodel/stage_run, 5 min 7 s for both) put
+    the compression at the switching pair's drains.  At tt, at the high
+    range's P1dB (-14 dBm), the gate-to-drains gain had fallen 1.00 dB, of
+    which M1 took 0.12 dB, and the buffer 0.16 dB.  In the low range at its
+    P1dB (-9 dBm) the gate-to-drains gain fell 0.96 dB, M1 taking 0.55 dB of
+    it, since the degeneration makes M1 compress too, and the buffer 0.10 dB.
+    At ff_hot the drains take most of both: 0.84 of 1.02 dB in the high range
+    at -19 dBm and 0.74 of 1.10 dB in the low range at -12 dBm.  Cause: each
+    drain's trough (its DC, the IF swing and about 100 mV of LO ripple a
+    side) falls towards the conducting switch's triode edge at the LO crest.
+    There the tail follows the drain and the swing leaks to the other drain.
+    A DC sweep of outp with the LO held at its crest (1.10 V and 0.80 V)
+    puts the edge, where the tail follows the drain by half, at 0.50 V at
+    tt and 0.57 V at ff_hot; every range reaches its P1dB with the trough
+    within 0.06 V of it (0.46 and 0.53 V at tt, 0.52 and 0.53 V at ff_hot).
+    The drains' DC also falls with level (56 mV at -14 dBm, high range, tt)
+    as M1 rectifies (the supply current rises 0.43 mA), which brings the
+    edge nearer.  The model fitted its only compression term with the LO
+    held, where no IF flows and the drains do not swing.  Fix: a triode
+    coupling between the drains that grows as the tails follow them (The
+    behavioural model, Equations), its edge from the same DC sweep of a
+    drain and its strength from running-LO conversion at -19 dBm (high) and
+    -12 dBm (low) at each corner.  `make sweeps` on the new card gives P1dB
+    -14.52 and -9.13 dBm against the bench's -14.50 and -9.25 dBm, and IIP3
+    about 0.6 dBm against -0.02 dBm; the project row model_strong holds the
+    model's gain at -21 and -14 dBm within 0.5 dB of the transistors' at every
+    corner.  The first fix, a cubic in the drains' difference, also acted on
+    the 0.2 V of LO ripple between the drains, which made most of it a fixed
+    conductance; fitted at -19 dBm it gave a high-range P1dB of -12.91 dBm.
+
+    | corner, range, level | loss (dB) | gate to drains (dB) | M1's share (dB) | drains to buffer (dB) | trough (V) | under the 1.10 V crest (V) |
+    |---|---|---|---|---|---|---|
+    | tt, high, -14 dBm | 1.16 | 1.00 | 0.12 | 0.16 | 0.459 | 0.641 |
+    | tt, low, -9 dBm | 1.06 | 0.96 | 0.55 | 0.10 | 0.529 | 0.571 |
+    | ff_hot, high, -19 dBm | 1.02 | 0.96 | 0.12 | 0.06 | 0.516 | 0.584 |
+    | ff_hot, low, -12 dBm | 1.10 | 1.05 | 0.31 | 0.05 | 0.525 | 0.575 |
+
+    Losses are from -30 dBm, each level its own 30 ns transient at 10 ps
+    (the stage run above).  M1's share is read from the drains' common mode
+    at 1.9 GHz over g, so it holds M1 and the tail together.
 
 18. **CI failed with every check passed** (the first `.ci/run` at commit
     a57e8ae).  Both configurations ended SIGNOFF PASS, then `make check`
