@@ -1,22 +1,36 @@
 # Bench times and row figures of signoff runs, as Markdown tables for the design notes.
 #   tclsh meas/runs.tcl times DIR ...      seconds of each bench run, by bench and corner
 #   tclsh meas/runs.tcl rows OLD NEW       each row's figure by corner in both runs
+#   tclsh meas/runs.tcl figures OLD NEW [BENCH.FIGURE ...]
+#       each printed figure (or those named) by bench and corner in both runs,
+#       mismatch samples left out
 # DIR is a run's folder (build/signoff/madder, or the --out of signoff sim).
 
 package require csv
 
-# A run's time is from its deck to its last log; mismatch samples add up.
+# A run's time is from its deck (or a command bench's command line) to its last log;
+# mismatch samples add up.
 proc run_seconds {dir} {
-    set start [file mtime [file join $dir run.sp]]
+    set start ""
+    foreach first {run.sp command.log.cmd} {
+        set path [file join $dir $first]
+        if {[file exists $path]} {
+            set start [file mtime $path]
+            break
+        }
+    }
+    if {$start eq ""} {
+        error "$dir: neither run.sp nor command.log.cmd"
+    }
     set end 0
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $dir $log]
         if {[file exists $path]} {
             set end [expr {max($end, [file mtime $path])}]
         }
     }
     if {$end == 0} {
-        error "$dir: no run.log, so the run did not finish"
+        error "$dir: no log, so the run did not finish"
     }
     return [expr {$end - $start}]
 }
@@ -25,7 +39,8 @@ proc times {dirs} {
     set cells {}
     set keys {}
     foreach top $dirs {
-        set decks [glob -nocomplain -directory [file join $top spec] */*/run.sp]
+        set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
+            [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
         if {![llength $decks]} {
             error "$top: no bench runs under spec/"
         }
@@ -121,6 +136,52 @@ proc rows {old new} {
     }
 }
 
+# Printed figures of one run: the post's log, or a command bench's.
+proc printed {dir} {
+    foreach log {post.log command.log} {
+        set path [file join $dir $log]
+        if {[file exists $path]} {
+            set f [open $path r]
+            set d [dict create]
+            foreach line [split [read $f] \n] {
+                if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+                    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                        close $f
+                        error "$path: $name: not a number: $value"
+                    }
+                    dict set d $name $value
+                }
+            }
+            close $f
+            return $d
+        }
+    }
+    error "$dir: no post.log or command.log"
+}
+
+proc figures {old new {only {}}} {
+    puts "| bench | corner | figure | $old | $new | new less old |"
+    puts "|---|---|---|---|---|---|"
+    foreach run [lsort [glob -nocomplain -directory [file join $new spec] */*]] {
+        set corner [file tail $run]
+        set bench [file tail [file dirname $run]]
+        if {[string match *_sample_* $corner] || ![file isdirectory $run]} continue
+        set b [printed $run]
+        set before [file join $old spec $bench $corner]
+        set a [expr {[file isdirectory $before] ? [printed $before] : {}}]
+        foreach name [dict keys $b] {
+            if {[llength $only] && "$bench.$name" ni $only} continue
+            set y [dict get $b $name]
+            if {[dict exists $a $name]} {
+                set x [dict get $a $name]
+                puts [format "| %s | %s | %s | %.5g | %.5g | %+.4f |" $bench $corner $name $x $y [expr {$y - $x}]]
+            } else {
+                puts [format "| %s | %s | %s | not run | %.5g | - |" $bench $corner $name $y]
+            }
+        }
+    }
+}
+
 if {[info script] eq $::argv0} {
     lassign $argv mode
     switch -- $mode {
@@ -132,8 +193,15 @@ if {[info script] eq $::argv0} {
             }
             rows [lindex $argv 1] [lindex $argv 2]
         }
+        figures {
+            if {[llength $argv] < 3} {
+                puts stderr "usage: tclsh meas/runs.tcl figures OLD NEW \[BENCH.FIGURE ...\]"
+                exit 2
+            }
+            figures [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
+        }
         default {
-            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | rows OLD NEW"
+            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | rows OLD NEW | figures OLD NEW"
             exit 2
         }
     }

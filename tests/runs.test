@@ -39,6 +39,16 @@ test runs-1.3 {mismatch samples add up in one line} -body {
     times [list $d/c]
 } -output "*| offset | tt, samples | 190 (2 runs) |*" -match glob
 
+test runs-1.4 {a command bench runs from its command line to command.log} -body {
+    set dir [file join $d e spec model tt]
+    file mkdir $dir
+    close [open [file join $dir command.log.cmd] w]
+    file mtime [file join $dir command.log.cmd] 1000000
+    close [open [file join $dir command.log] w]
+    file mtime [file join $dir command.log] 1000124
+    run_seconds $dir
+} -result 124
+
 test runs-2.1 {rows of two runs, with the difference} -body {
     values_file $d/old {{gain_high,tt,8.6433,dB,configured}}
     values_file $d/new {{gain_high,tt,8.6522,dB,configured}}
