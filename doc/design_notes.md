@@ -109,6 +109,57 @@ narrows the step by 0.07 to 0.15 dB; it lowers the headroom at ss_cold by
 0.46 dB (design failure 10).  The schematic's power rows are the same to
 0.01 mW.
 
+## The transient plan
+
+Every transient of the sign-off starts from its own operating point: each range
+of the mix and noise decks and each level of the p1db deck is its own `tran`,
+with the sources altered between them.  Each is judged settled by its post's
+two-window check alone (the last window against the one before it, 0.05 dB or
+0.05 mV), and the windows are one IF period (10 ns) wherever that check held.
+The step was chosen by running each bench at tt and at one extreme corner both
+ways, against 5 ps (10 ps for offset, which was never run at 5 ps).  The largest
+step that kept every figure within 0.05 dB was taken.
+
+| bench | before | after | why |
+|---|---|---|---|
+| mix | 60 ns a range at 5 ps, 20 ns windows | 30 ns a range at 20 ps, 10 ns windows | gains within 0.013 dB of 5 ps at tt and ff_hot |
+| p1db | 32 levels a corner in one transient per range, 60 ns a level at 5 ps | the -30 dBm reference and 1 dB steps from -24 dBm (high) and -15 dBm (low) up to the first past the crossing, 30 ns each at 10 ps | P1dB within 0.01 dB of 5 ps at tt (low range); 20 ps moved it 0.08 dB |
+| offset | 400 ns at 10 ps, 20 ns windows | 400 ns at 20 ps, 10 ns windows | the wait on the buffer's AC coupling stays; see below |
+| noise | the gain run as mix's high range (60 ns, 5 ps) | 30 ns at 20 ps | nf within 0.014 dB at tt and ss_cold |
+| iip3 | 450 ns at 5 ps, 200 ns windows | unchanged | see below |
+| model | conversion runs of 60 ns at 5 ps | 30 ns at 20 ps, four level pairs | the compared gains run the same plan on both sides |
+
+The step runs, all extracted, a scratch configuration that includes
+signoff/madder.toml and adds the bench at another step (not committed):
+
+| bench, figure | corner | 5 ps | chosen | other steps |
+|---|---|---|---|---|
+| mix, gain high (dB) | tt | 8.6432 | 8.6522 (20 ps) | |
+| mix, gain high (dB) | ff_hot | 5.9715 | 5.9815 (20 ps) | |
+| mix, gain low (dB) | ff_hot | 0.5835 | 0.5967 (20 ps) | |
+| p1db, low range (dBm) | tt | -9.2537 | -9.2433 (10 ps) | -9.333 (20 ps) |
+| noise, nf (dB) | tt | 7.0589 | 7.0500 (20 ps) | |
+| noise, nf (dB) | ss_cold | 6.7560 | 6.7425 (20 ps) | |
+| iip3 (dBm) | tt | -0.0159 | -0.0159 (5 ps) | 0.0890 (10 ps), -0.0024 (20 ps) |
+| iip3 (dBm) | ss_cold | -1.9510 | -1.9510 (5 ps) | -1.8779 (10 ps), -2.0010 (20 ps) |
+| offset, sample 1 (mV) | tt | -1.2760 (10 ps) | -1.2218 (20 ps) | -1.2217 (25 ps) |
+
+The mix and p1db rows at 5 ps use the new 30 ns plan, so they isolate the step;
+the noise and iip3 rows at 5 ps are the old decks.  IIP3 keeps 5 ps: its products
+at -50 dBc read the integration's own error, which moved the intercept more at
+10 ps than at 20 ps, so no step could be shown to hold it.  It runs at tt alone.
+The offset's sample 1 moved 0.054 mV from 10 ps to 20 ps, while 20 and 25 ps
+agreed, because that sample is still drifting at 400 ns (10 ns means of -1.2872,
+-1.2813 and -1.2760 mV at 380, 390 and 400 ns at 10 ps, a time constant near
+95 ns): the residual depends on the start-up, not on the step's accuracy.  Over
+the 20 samples at tt the 20 ps plan gave mean less and plus three sigma of -4.1330
+and 4.2040 mV against -4.1511 and 4.2410 mV (`signoff sim signoff/madder.toml
+offset --corner tt`, 2026-12-25, against the CI run at 688ad85).
+
+@TIMES@
+
+@ROWS@
+
 ## Crossings
 
 The locked corners and the 24 crossings of process (tt, ss, ff), supply (1.08,

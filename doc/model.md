@@ -196,10 +196,8 @@ the same compression.
 
 `make sweeps` runs model/sweep.tcl on model/madder_tt.spice (the typical
 corner) and writes build/model/pin.csv, im3.csv and ifresp.csv.  The figures
-below come from `make sweeps` on the card of `make card` (run as `make -o
-layout card`, its run folder build/card), both on commit 30a71bf with the model
-changes described here not yet committed.  The transistor figures they are
-held against name their own run.
+below come from `make sweeps` on the card of `make card`, both at commit
+708d515.  The transistor figures they are held against name their own run.
 
 **Gain against input power** (-40 to 0 dBm in 1 dB steps, both ranges, the mix
 bench's tones).  The model's small-signal gains are 8.64 dB (high range) and
@@ -232,10 +230,9 @@ both ranges).  The high range peaks at 8.88 dB near 25 MHz, is 8.66 dB at
 100 MHz and falls 3 dB below its peak at about 1.9 MHz (the buffer's AC
 coupling) and at about 435 MHz (the drains' R and C, the buffer's pole and the
 lag together).
-The transistors' conversion gain at six IFs (`tclsh model/bench.tcl ifresp`
-as a command bench of a scratch configuration that included
-signoff/madder.toml, `signoff sim` at tt on the extraction, run folder
-build/hmodel/ifresp_run, 6 min) is held against it below; the model follows
+The transistors' conversion gain at six IFs (`make ifresp`, which runs
+`tclsh model/bench.tcl ifresp` as the command bench of model/ifresp.toml at tt
+on the extraction, 6 minutes, at commit 708d515) is held against it below; the model follows
 within 0.09 dB in both ranges.  Below 20 MHz the model holds one R and one C at
 each drain, fitted over 20 MHz to 1 GHz, and leaves out how the real part of
 the load changes there.
