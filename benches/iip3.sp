@@ -5,10 +5,11 @@ madder iip3 bench: two-tone third-order input intercept, low range
 * side through 50 ohm a side, common mode 0.95 V; rng through 1 kohm to vss (low range);
 * 1 pF on each IF output.  IF tones at 100 and 105 MHz, third-order products at 95 and
 * 110 MHz, all whole over 200 ns: the post measures the last 200 ns and checks the
-* fundamental over the 200 ns before it; 450 ns leaves 50 ns of start-up.  tmax stays at
-* 5 ps: the products at -50 dBc read the integration's own error, which does not shrink
-* with the step (IIP3 moved 0.105 dB at 10 ps and 0.013 dB at 20 ps at tt, extracted).
+* fundamental over the 200 ns before it; 450 ns leaves 50 ns of start-up.  The products
+* sit 50 dB under the tones, near the default reltol's error, so reltol is 1e-4: then
+* 20 ps and 5 ps agree within 0.001 dB (tt and ss_cold, extracted).
 .include $ROOT/design/madder.spice
+.options reltol=1e-4
 .param pin = -25
 .param arf = {sqrt(8*50*1e-3*pow(10, pin/10))}
 Vdd vdd 0 {vdd}
@@ -26,7 +27,7 @@ Cifn ifn 0 1p
 Xdut vdd 0 rf lop lon rng ifp ifn madder
 .control
 save ifp ifn xdut.g
-tran 5p 450n 0 5p
+tran 20p 450n 0 20p
 let vg = v(xdut.g)
 write iip3.raw ifp ifn vg
 .endc

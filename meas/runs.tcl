@@ -4,7 +4,16 @@
 #   tclsh meas/runs.tcl figures OLD NEW [BENCH.FIGURE ...]
 #       each printed figure (or those named) by bench and corner in both runs,
 #       mismatch samples left out
-# DIR is a run's folder (build/signoff/madder, or the --out of signoff sim).
+# DIR is a run's folder (build/signoff/madder, or the --out of signoff sim), or
+# LABEL=DIR to head its column with LABEL.
+
+# {label dir} of an argument
+proc run_arg {arg} {
+    if {[regexp {^([^=/]+)=(.+)$} $arg -> label dir]} {
+        return [list $label $dir]
+    }
+    return [list $arg $arg]
+}
 
 package require csv
 
@@ -35,9 +44,16 @@ proc run_seconds {dir} {
     return [expr {$end - $start}]
 }
 
-proc times {dirs} {
+proc times {args} {
     set cells {}
     set keys {}
+    set dirs {}
+    set labels {}
+    foreach arg $args {
+        lassign [run_arg $arg] label top
+        lappend labels $label
+        lappend dirs $top
+    }
     foreach top $dirs {
         set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
             [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
@@ -62,8 +78,8 @@ proc times {dirs} {
     }
     set head "| bench | corner |"
     set rule "|---|---|"
-    foreach top $dirs {
-        append head " $top (s) |"
+    foreach label $labels {
+        append head " $label (s) |"
         append rule "---|"
     }
     puts $head
@@ -160,7 +176,9 @@ proc printed {dir} {
 }
 
 proc figures {old new {only {}}} {
-    puts "| bench | corner | figure | $old | $new | new less old |"
+    lassign [run_arg $old] la old
+    lassign [run_arg $new] lb new
+    puts "| bench | corner | figure | $la | $lb | new less old |"
     puts "|---|---|---|---|---|---|"
     foreach run [lsort [glob -nocomplain -directory [file join $new spec] */*]] {
         set corner [file tail $run]
@@ -185,7 +203,7 @@ proc figures {old new {only {}}} {
 if {[info script] eq $::argv0} {
     lassign $argv mode
     switch -- $mode {
-        times { times [lrange $argv 1 end] }
+        times { times {*}[lrange $argv 1 end] }
         rows {
             if {[llength $argv] != 3} {
                 puts stderr "usage: tclsh meas/runs.tcl rows OLD NEW"

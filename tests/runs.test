@@ -36,7 +36,7 @@ test runs-1.2 {a run without run.log did not finish: an error, not a zero} -body
 test runs-1.3 {mismatch samples add up in one line} -body {
     bench_run $d/c offset tt_sample_1 90
     bench_run $d/c offset tt_sample_2 100
-    times [list $d/c]
+    times $d/c
 } -output "*| offset | tt, samples | 190 (2 runs) |*" -match glob
 
 test runs-1.4 {a command bench runs from its command line to command.log} -body {
