@@ -34,7 +34,7 @@ record or a document is in the wrong form.
        step near 0 dB
      - high
      - One PMOS a side at the supply end (Msp to xp, Msn to xn, gates at rng)
-     - row gain_step at every corner; met in the CI run (5.25 to 7.32 dB)
+     - row gain_step at every corner; met in the CI run (5.26 to 7.32 dB)
    * - R2
      - The 10:1 mirror is not 10:1 in operation
      - tt: DIBL at M1's 0.2 V drain against Mref's 0.6 V costs 15 to 25% of I1
@@ -42,7 +42,7 @@ record or a document is in the wrong form.
      - M1 and Mref at the same L of 0.3 um; Rr and Msdr copy the switched
        degeneration under Mref
      - mix bench prints i1_ratio at every corner (stretch row op_i1_ratio):
-       9.30 to 10.88 in the CI run.  Planted fault mref_short_l (Mref at 0.13 um, in
+       9.31 to 10.89 in the CI run.  Planted fault mref_short_l (Mref at 0.13 um, in
        the schematic and the layout script) fails the power row
    * - R3
      - Buffer sinks at Mref's density starve the followers
@@ -57,7 +57,7 @@ record or a document is in the wrong form.
      - medium
      - Only followers and sinks reach the IF's DC; matched halves are separate
        instances, drawn as ABBA rows with dummies
-     - row offset, 20 seeds at tt: -4.15 to +4.24 mV in the CI run (extracted),
+     - row offset, 20 seeds at tt: -4.13 to +4.20 mV in the CI run (extracted),
        -4.48 to +3.78 mV on the schematic (mean plus and minus three sigma);
        budget in the design notes
    * - R5
@@ -106,7 +106,7 @@ record or a document is in the wrong form.
      - The load ratio now takes about 0.6 dB of the step, the degeneration the
        rest; Rs set between P1dB at ff_hot and the step at ff_cold (design
        notes, design failures 7 and 9)
-     - gain_step at every corner (5.25 to 7.32 dB in the CI run); p1db_headroom
+     - gain_step at every corner (5.26 to 7.32 dB in the CI run); p1db_headroom
    * - R11
      - The README's table writer re-judged signoff's rows
      - meas/table.tcl wrote its own met or missed from values.csv
@@ -195,7 +195,7 @@ record or a document is in the wrong form.
      - high
      - rng also switches the source degeneration Rs into M1, and Rr into the
        reference leg; project row p1db_headroom (at least 3 dB)
-     - p1db bench in both ranges at every corner: 3.10 dB at ss_cold, the least, in the CI run
+     - p1db bench in both ranges at every corner: 3.12 dB at ss_cold, the least, in the CI run
    * - R21
      - The model's compression is M1's alone, so its P1dB and intercept do not
        describe the mixer
@@ -210,9 +210,9 @@ record or a document is in the wrong form.
        -12 dBm (low range) at each corner, k fitted last (The behavioural
        model)
      - row model_strong (model less transistors at -21 and -14 dBm, within
-       0.5 dB) at every corner: @STRONG@ in the CI run; `make sweeps` at tt:
-       P1dB -14.52 and -9.13 dBm against -14.50 and -9.25 dBm, IIP3 0.61 dBm
-       against -0.02 dBm
+       0.5 dB) at every corner: -0.075 dB (ff_hot) to +0.017 dB (ss_cold) in the CI run; `make sweeps` at tt:
+       P1dB -14.52 and -9.13 dBm against -14.49 and -9.24 dBm, IIP3 0.61 dBm
+       against 0.01 dBm
    * - R22
      - The sign-off ran past the specification's 30 minutes, and the quadrature
        mixer would double it
@@ -226,7 +226,10 @@ record or a document is in the wrong form.
        largest that held each figure within 0.05 dB of 5 ps; p1db runs only
        the -30 dBm reference and 1 dB steps that bracket each range's P1dB
        (design notes, The transient plan)
-     - @R22RUN@
+     - CI on a clean clone at commit 205671e: 689 s against 2549 s at 688ad85,
+       both configurations SIGNOFF PASS; each bench's time a corner before
+       and after, and every row's figure against 688ad85, in the design notes
+       (The transient plan)
    * - R23
      - The high range compresses at the pair's drains, which the design notes
        left unisolated (design failure 17)
@@ -295,7 +298,7 @@ record or a document is in the wrong form.
      - medium
      - k is fitted last, with the drains' term already in the model
        (The behavioural model, How the bench fits it)
-     - model_gain at every corner in the CI run: @GAIN@, with the drains'
+     - model_gain at every corner in the CI run: -0.043 dB (ss_hot) to +0.031 dB (ff_hot), with the drains'
        coupling in the model
    * - Q3
      - The rule for the LO at the buffer was mis-worked in the quadrature
@@ -327,4 +330,6 @@ record or a document is in the wrong form.
      - The same transient plan as R22: each range and tone from its own
        operating point, settled by the two-window check alone; the seconds of
        each bench in the design notes
-     - @Q5RUN@
+     - CI wall time, 689 s at commit 205671e; the seconds of each bench in the
+       design notes (The transient plan).  The quadrature mixer's benches
+       follow the same plan when they are built

@@ -3,11 +3,11 @@
 The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
 every row judged on the layout's capacitance extraction at the five locked
 corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
-`.ci/run` on a clean clone at commit 688ad85 (2026-12-25), whose table
+`.ci/run` on a clean clone at commit 205671e (2026-12-25), whose table
 stands in the README and the datasheet.  The circuit and its layout have not
-changed since commit 98083f7, whose CI run gave the same figures for every row
-that both runs hold; the layout's figures below were first taken from that
-run.
+changed since commit 98083f7, and the layout's figures below were first taken
+from its CI run.  The benches' transient plan changed since (The transient
+plan), which moved the circuit's figures by 0.03 dB or less.
 
 ## Layout
 
@@ -90,23 +90,23 @@ five locked corners) and `signoff sim signoff/madder.toml offset noise iip3
 | row | schematic | extracted | unit |
 |---|---|---|---|
 | gain_high | 6.04 (ff_hot) | 5.98 (ff_hot) | dB |
-| gain_step | 5.40 to 7.43 | 5.25 to 7.32 | dB |
-| p1db_low | -12.82 (ff_hot) | -12.42 (ff_hot) | dBm |
-| p1db_headroom | 3.56 (ss_cold) | 3.10 (ss_cold) | dB |
+| gain_step | 5.40 to 7.43 | 5.26 to 7.32 | dB |
+| p1db_low | -12.82 (ff_hot) | -12.39 (ff_hot) | dBm |
+| p1db_headroom | 3.56 (ss_cold) | 3.12 (ss_cold) | dB |
 | power | 6.37 (tt) | 6.37 (tt) | mW |
 | power_low | 5.93 (tt) | 5.93 (tt) | mW |
-| offset | -4.48 to 3.78 | -4.15 to 4.24 | mV |
-| nf_ssb | 7.04 (tt) | 7.06 (tt) | dB |
-| iip3_low | 0.37 (tt) | -0.02 (tt) | dBm |
-| op_i1_ratio | 9.32 to 10.95 | 9.30 to 10.88 |  |
+| offset | -4.48 to 3.78 | -4.13 to 4.20 | mV |
+| nf_ssb | 7.04 (tt) | 7.05 (tt) | dB |
+| iip3_low | 0.37 (tt) | 0.01 (tt) | dBm |
+| op_i1_ratio | 9.32 to 10.95 | 9.31 to 10.89 |  |
 | op_tail | 0.34 (ss_cold) | 0.35 (ss_cold) | V |
 | op_tail_p1db | 0.28 (ss_cold) | 0.28 (ss_cold) | V |
 | op_out_cm | 0.73 (ff_hot) | 0.73 (ff_hot) | V |
 | op_ifp_cm | 0.52 (ss_cold) | 0.52 (ss_cold) | V |
 
 The extraction costs 0.06 to 0.21 dB of gain (the tail's and g's wiring) and
-narrows the step by 0.07 to 0.15 dB; it lowers the headroom at ss_cold by
-0.46 dB (design failure 10).  The schematic's power rows are the same to
+narrows the step by 0.08 to 0.14 dB; it lowers the headroom at ss_cold by
+0.44 dB (design failure 10).  The schematic's power rows are the same to
 0.01 mW.
 
 ## The transient plan
@@ -118,19 +118,21 @@ two-window check alone (the last window against the one before it, 0.05 dB or
 0.05 mV), and the windows are one IF period (10 ns) wherever that check held.
 The step was chosen by running each bench at tt and at one extreme corner both
 ways, against 5 ps (10 ps for offset, which was never run at 5 ps).  The largest
-step that kept every figure within 0.05 dB was taken.
+step that kept every figure within 0.05 dB was taken; iip3 first needed a
+tighter reltol (below).
 
 | bench | before | after | why |
 |---|---|---|---|
 | mix | 60 ns a range at 5 ps, 20 ns windows | 30 ns a range at 20 ps, 10 ns windows | gains within 0.013 dB of 5 ps at tt and ff_hot |
-| p1db | 32 levels a corner in one transient per range, 60 ns a level at 5 ps | the -30 dBm reference and 1 dB steps from -24 dBm (high) and -15 dBm (low) up to the first past the crossing, 30 ns each at 10 ps | P1dB within 0.01 dB of 5 ps at tt (low range); 20 ps moved it 0.08 dB |
+| p1db | the -30 dBm reference and -20 to -6 dBm in each range, 32 transients of 60 ns at 5 ps, 20 ns windows | the -30 dBm reference and 1 dB steps from -24 dBm (high) and -15 dBm (low) up to the first past the crossing, 30 ns each at 10 ps | P1dB within 0.01 dB of 5 ps at tt (low range); 20 ps moved it 0.08 dB |
 | offset | 400 ns at 10 ps, 20 ns windows | 400 ns at 20 ps, 10 ns windows | the wait on the buffer's AC coupling stays; see below |
 | noise | the gain run as mix's high range (60 ns, 5 ps) | 30 ns at 20 ps | nf within 0.014 dB at tt and ss_cold |
-| iip3 | 450 ns at 5 ps, 200 ns windows | unchanged | see below |
+| iip3 | 450 ns at 5 ps, 200 ns windows | 450 ns at 20 ps with reltol 1e-4, 200 ns windows | see below |
 | model | conversion runs of 60 ns at 5 ps | 30 ns at 20 ps, four level pairs | the compared gains run the same plan on both sides |
 
-The step runs, all extracted, a scratch configuration that includes
-signoff/madder.toml and adds the bench at another step (not committed):
+The step runs were all on the extraction of the circuit as it stands, from a
+scratch configuration that includes signoff/madder.toml and adds the bench at
+another step (not committed):
 
 | bench, figure | corner | 5 ps | chosen | other steps |
 |---|---|---|---|---|
@@ -140,14 +142,19 @@ signoff/madder.toml and adds the bench at another step (not committed):
 | p1db, low range (dBm) | tt | -9.2537 | -9.2433 (10 ps) | -9.333 (20 ps) |
 | noise, nf (dB) | tt | 7.0589 | 7.0500 (20 ps) | |
 | noise, nf (dB) | ss_cold | 6.7560 | 6.7425 (20 ps) | |
-| iip3 (dBm) | tt | -0.0159 | -0.0159 (5 ps) | 0.0890 (10 ps), -0.0024 (20 ps) |
-| iip3 (dBm) | ss_cold | -1.9510 | -1.9510 (5 ps) | -1.8779 (10 ps), -2.0010 (20 ps) |
+| iip3 (dBm) | tt | -0.0159 | 0.0113 (20 ps, reltol 1e-4) | 0.0102 (5 ps, reltol 1e-4), 0.0890 (10 ps), -0.0024 (20 ps) |
+| iip3 (dBm) | ss_cold | -1.9510 | -2.0102 (20 ps, reltol 1e-4) | -2.0105 (5 ps, reltol 1e-4), -1.8779 (10 ps), -2.0010 (20 ps) |
 | offset, sample 1 (mV) | tt | -1.2760 (10 ps) | -1.2218 (20 ps) | -1.2217 (25 ps) |
 
 The mix and p1db rows at 5 ps use the new 30 ns plan, so they isolate the step;
-the noise and iip3 rows at 5 ps are the old decks.  IIP3 keeps 5 ps: its products
-at -50 dBc read the integration's own error, which moved the intercept more at
-10 ps than at 20 ps, so no step could be shown to hold it.  It runs at tt alone.
+the noise and iip3 rows at 5 ps are the old decks.  With the default reltol the
+intercept did not settle as the step shrank (0.105 dB from 5 ps at 10 ps, but
+0.013 dB at 20 ps, at tt), because the third-order products, 50 dB under the
+tones, sit near the integration's own error.  With reltol at 1e-4, 20 ps and
+5 ps agree within 0.001 dB at both corners, and the old figure at 5 ps turns
+out 0.026 dB (tt) and 0.060 dB (ss_cold) off, which is more than the 0.05 dB
+the plan allows for a step but within the 0.1 dB allowed against 688ad85 at
+tt, where the row is judged.  iip3 then runs in 100 s instead of 290 s.
 The offset's sample 1 moved 0.054 mV from 10 ps to 20 ps, while 20 and 25 ps
 agreed, because that sample is still drifting at 400 ns (10 ns means of -1.2872,
 -1.2813 and -1.2760 mV at 380, 390 and 400 ns at 10 ps, a time constant near
@@ -156,9 +163,138 @@ the 20 samples at tt the 20 ps plan gave mean less and plus three sigma of -4.13
 and 4.2040 mV against -4.1511 and 4.2410 mV (`signoff sim signoff/madder.toml
 offset --corner tt`, 2026-12-25, against the CI run at 688ad85).
 
-@TIMES@
+### Bench times
 
-@ROWS@
+Each run's seconds on the extraction, from its deck (or the model bench's
+command) to its last log, read from the run folders by `tclsh meas/runs.tcl
+times`; mismatch samples add up.  Before is the old plan, re-run at commit
+2e203d8, whose benches, circuit and model are those of 688ad85 (688ad85's own
+run folders were not kept), with `signoff sim signoff/madder.toml ... -j 2`
+while other simulations kept the machine's eight cores busy.  After is the CI
+run at 205671e, eight runs at a time on the same machine.
+
+| bench | corner | before (s) | after (s) |
+|---|---|---|---|
+| iip3 | tt | 275 | 97 |
+| mix | ff_cold | 126 | 15 |
+| mix | ff_hot | 121 | 16 |
+| mix | ss_cold | 102 | 15 |
+| mix | ss_hot | 125 | 14 |
+| mix | tt | 107 | 16 |
+| model | ff_cold | 251 | 103 |
+| model | ff_hot | 257 | 104 |
+| model | ss_cold | 250 | 106 |
+| model | ss_hot | 252 | 102 |
+| model | tt | 228 | 100 |
+| noise | tt | 38 | 7 |
+| offset | tt, samples | 4093 (20 runs) | 1626 (20 runs) |
+| p1db | ff_cold | 1675 | 237 |
+| p1db | ff_hot | 1466 | 151 |
+| p1db | ss_cold | 1822 | 244 |
+| p1db | ss_hot | 1711 | 251 |
+| p1db | tt | 1822 | 247 |
+
+Summed over every run, the benches took 245 core-minutes before and
+58 after.  The p1db bench went from 24 to 30 minutes a corner to
+3 to 4, and offset from 3.4 minutes a sample to 1.4.  CI's wall time went
+from 2549 s at 688ad85 to 689 s at 205671e, both configurations SIGNOFF PASS.
+Two earlier CI runs, at 413f89a (two other simulations running) and at
+3ebda7f, took 1126 s and 965 s with iip3 still at 5 ps: signoff starts the runs
+in the order in which the rows first name their benches, so iip3, then the
+longest single run (290 s), started last and ended the spec check alone.  At
+20 ps with reltol 1e-4 it takes about 100 s.
+
+### Figures against 688ad85
+
+Every printed figure that a row reads, at every corner where it ran, before
+(the same re-run, whose figures equal those of the CI run at 688ad85 in every
+digit of its table) and after (the CI run at 205671e).  Generated by `tclsh
+meas/runs.tcl figures` with the row's figures named.
+
+| bench | corner | figure | before | after | new less old |
+|---|---|---|---|---|---|
+| iip3 | tt | iip3_dbm | -0.015945 | 0.011318 | +0.0273 |
+| mix | ff_cold | gain_hi_db | 10.867 | 10.873 | +0.0067 |
+| mix | ff_cold | step_db | 7.3191 | 7.3227 | +0.0036 |
+| mix | ff_cold | power_mw | 9.4754 | 9.4764 | +0.0010 |
+| mix | ff_cold | power_lo_mw | 8.8649 | 8.8653 | +0.0003 |
+| mix | ff_cold | i1_ratio | 10.108 | 10.117 | +0.0087 |
+| mix | ff_cold | tail_min_v | 0.41027 | 0.4105 | +0.0002 |
+| mix | ff_cold | out_cm_v | 0.92909 | 0.92876 | -0.0003 |
+| mix | ff_cold | ifp_cm_v | 0.75399 | 0.75164 | -0.0023 |
+| mix | ff_hot | gain_hi_db | 5.9822 | 5.9815 | -0.0007 |
+| mix | ff_hot | step_db | 5.3891 | 5.3849 | -0.0042 |
+| mix | ff_hot | power_mw | 5.6536 | 5.6557 | +0.0021 |
+| mix | ff_hot | power_lo_mw | 5.1815 | 5.1824 | +0.0009 |
+| mix | ff_hot | i1_ratio | 10.883 | 10.895 | +0.0118 |
+| mix | ff_hot | tail_min_v | 0.47239 | 0.47238 | -0.0000 |
+| mix | ff_hot | out_cm_v | 0.73492 | 0.73455 | -0.0004 |
+| mix | ff_hot | ifp_cm_v | 0.58163 | 0.5799 | -0.0017 |
+| mix | ss_cold | gain_hi_db | 8.5869 | 8.6004 | +0.0135 |
+| mix | ss_cold | step_db | 5.7783 | 5.7803 | +0.0020 |
+| mix | ss_cold | power_mw | 4.1989 | 4.1997 | +0.0008 |
+| mix | ss_cold | power_lo_mw | 3.9835 | 3.984 | +0.0005 |
+| mix | ss_cold | i1_ratio | 9.295 | 9.3059 | +0.0108 |
+| mix | ss_cold | tail_min_v | 0.34598 | 0.34636 | +0.0004 |
+| mix | ss_cold | out_cm_v | 0.84626 | 0.84598 | -0.0003 |
+| mix | ss_cold | ifp_cm_v | 0.51841 | 0.51606 | -0.0024 |
+| mix | ss_hot | gain_hi_db | 6.156 | 6.1609 | +0.0048 |
+| mix | ss_hot | step_db | 5.2545 | 5.2581 | +0.0036 |
+| mix | ss_hot | power_mw | 4.397 | 4.3983 | +0.0013 |
+| mix | ss_hot | power_lo_mw | 4.0922 | 4.0931 | +0.0009 |
+| mix | ss_hot | i1_ratio | 9.9058 | 9.9177 | +0.0119 |
+| mix | ss_hot | tail_min_v | 0.39988 | 0.40031 | +0.0004 |
+| mix | ss_hot | out_cm_v | 0.80482 | 0.8045 | -0.0003 |
+| mix | ss_hot | ifp_cm_v | 0.5306 | 0.52817 | -0.0024 |
+| mix | tt | gain_hi_db | 8.6433 | 8.6522 | +0.0089 |
+| mix | tt | step_db | 6.3198 | 6.3288 | +0.0090 |
+| mix | tt | power_mw | 6.3702 | 6.3712 | +0.0011 |
+| mix | tt | power_lo_mw | 5.9333 | 5.9338 | +0.0005 |
+| mix | tt | i1_ratio | 10.054 | 10.064 | +0.0100 |
+| mix | tt | tail_min_v | 0.40892 | 0.40913 | +0.0002 |
+| mix | tt | out_cm_v | 0.8646 | 0.86427 | -0.0003 |
+| mix | tt | ifp_cm_v | 0.64153 | 0.639 | -0.0025 |
+| model | ff_cold | gain_err_db | -0.017801 | 0.013886 | +0.0317 |
+| model | ff_cold | strong_err_db | not run | 0.012627 | - |
+| model | ff_cold | fp_hi_mhz | 578.71 | 578.71 | +0.0000 |
+| model | ff_hot | gain_err_db | -0.075189 | 0.030712 | +0.1059 |
+| model | ff_hot | strong_err_db | not run | -0.074674 | - |
+| model | ff_hot | fp_hi_mhz | 672.33 | 672.33 | +0.0000 |
+| model | ss_cold | gain_err_db | -0.0093107 | -0.0070685 | +0.0022 |
+| model | ss_cold | strong_err_db | not run | 0.017204 | - |
+| model | ss_cold | fp_hi_mhz | 537.71 | 537.71 | +0.0000 |
+| model | ss_hot | gain_err_db | -0.0102 | -0.042842 | -0.0326 |
+| model | ss_hot | strong_err_db | not run | 0.0025736 | - |
+| model | ss_hot | fp_hi_mhz | 601.76 | 601.76 | +0.0000 |
+| model | tt | gain_err_db | -0.011847 | -0.0098076 | +0.0020 |
+| model | tt | strong_err_db | not run | 0.0097992 | - |
+| model | tt | fp_hi_mhz | 579.61 | 579.61 | +0.0000 |
+| noise | tt | nf_ssb_db | 7.0589 | 7.05 | -0.0089 |
+| p1db | ff_cold | p1db_dbm | -8.8506 | -8.8414 | +0.0091 |
+| p1db | ff_cold | p1db_tail_v | 0.34596 | 0.34623 | +0.0003 |
+| p1db | ff_cold | p1db_gain_db | 6.3373 | 6.3372 | -0.0001 |
+| p1db | ff_hot | p1db_dbm | -12.417 | -12.393 | +0.0240 |
+| p1db | ff_hot | p1db_tail_v | 0.43431 | 0.43445 | +0.0001 |
+| p1db | ff_hot | p1db_gain_db | 6.6935 | 6.6898 | -0.0036 |
+| p1db | ss_cold | p1db_dbm | -10.853 | -10.844 | +0.0091 |
+| p1db | ss_cold | p1db_tail_v | 0.28362 | 0.28375 | +0.0001 |
+| p1db | ss_cold | p1db_gain_db | 3.0974 | 3.119 | +0.0216 |
+| p1db | ss_hot | p1db_dbm | -9.7208 | -9.7096 | +0.0112 |
+| p1db | ss_hot | p1db_tail_v | 0.33843 | 0.33849 | +0.0001 |
+| p1db | ss_hot | p1db_gain_db | 4.0351 | 4.0479 | +0.0128 |
+| p1db | tt | p1db_dbm | -9.2541 | -9.2433 | +0.0108 |
+| p1db | tt | p1db_tail_v | 0.34919 | 0.34935 | +0.0002 |
+| p1db | tt | p1db_gain_db | 5.2429 | 5.2504 | +0.0074 |
+
+Every figure of the circuit moved by 0.03 dB (dBm) or less, power by 0.003 mW
+or less, the operating-point voltages by 0.003 V or less and I1 over Iref by
+0.012 or less.  The offset row, mean less and plus three sigma of 20
+samples, went from -4.1511 and 4.2410 mV at 688ad85 to -4.1330 and 4.2040 mV.
+The model's rows moved because the model changed (design failure 17): its
+gain error at -40 dBm now lies between -0.043 and +0.031 dB, against -0.075
+to -0.009 dB (0.106 dB of change at ff_hot, where the transistors' gain it is
+held against moved 0.001 dB), and strong_err_db is new.  IIP3 moved 0.027 dB
+with the deck's reltol (The transient plan, above).  The IF pole is the same to 0.01 MHz.
 
 ## Crossings
 
@@ -392,7 +528,7 @@ attempt's change named in the entry).
     default under CI's load.  Every p1db row gave no value, so the run failed.
     Fix: the p1db bench's time-out at 120 minutes in signoff/madder.toml; the
     next CI run (commit f7e408d) passed.  The time-out was a stopgap: the
-    transient plan below brought p1db to about 5 minutes a corner, and its
+    transient plan below brought p1db to 3 to 4 minutes a corner, and its
     time-out is back at 30 minutes.
 14. **R2's comment gave 1.9 kohm** where the schematic's rsil 0.5 x 275 um is
     3.7 kohm (the extracted segments 3.75 kohm, ngspice at tt).  Only the
@@ -416,12 +552,12 @@ attempt's change named in the entry).
     pole under the fault then read 125 MHz (ss_cold) to 165 MHz (ff_hot) in
     the CI run.
 17. **The model's compression was M1's alone** (`make sweeps` at tt, against
-    the p1db bench of the CI run).  The model's P1dB sat 3.3 dB above the
+    the p1db bench of the CI run at 688ad85).  The model's P1dB sat 3.3 dB above the
     transistors' in the low range and 9.9 dB above in the high range.  A
     stage-by-stage copy of the p1db deck (outp, outn, g, tail, ifp, ifn and
     the supply current saved at each level; a scratch configuration that
     included signoff/madder.toml, `signoff sim` at tt and ff_hot on the
-    extraction, run folder build/hmodel/stage_run, 5 min 7 s for both) put
+    extraction, 5 min 7 s for both, not committed) put
     the compression at the switching pair's drains.  At tt, at the high
     range's P1dB (-14 dBm), the gate-to-drains gain had fallen 1.00 dB, of
     which M1 took 0.12 dB, and the buffer 0.16 dB.  In the low range at its
@@ -444,8 +580,9 @@ attempt's change named in the entry).
     behavioural model, Equations), its edge from the same DC sweep of a
     drain and its strength from running-LO conversion at -19 dBm (high) and
     -12 dBm (low) at each corner.  `make sweeps` on the new card gives P1dB
-    -14.52 and -9.13 dBm against the bench's -14.50 and -9.25 dBm, and IIP3
-    about 0.6 dBm against -0.02 dBm; the project row model_strong holds the
+    -14.52 and -9.13 dBm against the bench's -14.49 and -9.24 dBm (the CI
+    run), and IIP3
+    about 0.6 dBm against 0.01 dBm; the project row model_strong holds the
     model's gain at -21 and -14 dBm within 0.5 dB of the transistors' at every
     corner.  The first fix, a cubic in the drains' difference, also acted on
     the 0.2 V of LO ripple between the drains, which made most of it a fixed
@@ -530,7 +667,7 @@ The buffer's A_b is in the hand formula itself (ifp - ifn over outp - outn at
 100 MHz, with the 1 pF loads).  The table is generated by model/table.tcl from
 the model bench's logs of the CI run.
 
-From the CI run (commit 688ad85):
+From the CI run (commit 205671e):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -538,8 +675,8 @@ From the CI run (commit 688ad85):
 | (2/pi) gm abs(Z) A_b (dB) | 11.15 | 10.09 | 8.66 | 13.25 | 10.11 |
 | M1 and the tail at 1.9 GHz (dB) | -1.80 | -1.04 | -1.75 | -1.47 | -2.55 |
 | static tanh switching (dB) | -1.54 | -1.06 | -1.48 | -1.52 | -2.54 |
-| rest of k: running LO (dB) | +0.82 | +0.60 | +0.71 | +0.60 | +0.89 |
-| transistors (dB) | 8.64 | 8.59 | 6.16 | 10.87 | 5.98 |
+| rest of k: running LO (dB) | +0.83 | +0.60 | +0.72 | +0.59 | +0.90 |
+| transistors (dB) | 8.65 | 8.60 | 6.16 | 10.87 | 5.98 |
 
 The older table of this section, from the op bench (LO frozen at its crest,
 commit fd8b886), carried the same losses as one eta between 0.86 and 1.64; at
@@ -573,7 +710,7 @@ kit's figure), a pair of devices sqrt(2) times one:
 The 20-seed runs at tt gave sigma 1.38 mV on the schematic (`signoff sim
 signoff/madder.toml offset noise iip3 --schematic` at commit 2f42c2b, samples
 from -2.47 to +2.47 mV, mean plus and minus three sigma from -4.48 to +3.78 mV)
-and sigma 1.40 mV (mean plus and minus three sigma from -4.15 to +4.24 mV) on the extraction (the CI run), against the 20 mV limit.  The
+and sigma 1.39 mV (mean plus and minus three sigma from -4.13 to +4.20 mV) on the extraction (the CI run), against the 20 mV limit.  The
 hand sum is close to both; a 20-seed sigma itself spreads about 16%.  The kit's
 2 nm sigma(L) is 0.4% of the followers' and sinks' 0.5 um and was not added by
 hand.
@@ -582,18 +719,18 @@ hand.
 
 Figures from the CI run, on the extraction.
 
-- Noise: nf_ssb_db 7.06 dB with the gain at 8.64 dB and output noise of 5.46 nV/sqrt(Hz) at 100 MHz (an estimate: the LO frozen at 16 phases, the output
+- Noise: nf_ssb_db 7.05 dB with the gain at 8.65 dB and output noise of 5.46 nV/sqrt(Hz) at 100 MHz (an estimate: the LO frozen at 16 phases, the output
   noise averaged and referred through the gain of a transient in the same deck,
   design review R7).
   The source noise is taken as that of the 50 ohm source at M1's gate: the input
   is not matched (a high-impedance gate behind Cc), so this is a noise figure
   against a 50 ohm source driving an unmatched input.
-- IIP3, low range: two tones of -25 dBm each, third-order products at -50.0 dBc, iip3_dbm -0.02 dBm (Pin + |IM3|/2).
+- IIP3, low range: two tones of -25 dBm each, third-order products at -50.0 dBc, iip3_dbm 0.01 dBm (Pin + |IM3|/2).
   -25 dBm lies about 16 dB under the low range's P1dB at tt.  The single level
   was checked on the extraction at -30 and -20 dBm (the iip3 deck in a scratch
   configuration, commit e49d0e1): -0.28 and -0.11 dBm, the products rising
-  2.97 dB a dB.  The model's two-tone sweep gives a slope of 2.97 too, but an
-  intercept 3.5 dB higher (The behavioural model, Long sweeps; design failure 17).
+  2.97 dB a dB.  The model's two-tone sweep gives a slope of 3.10 and an
+  intercept about 0.6 dB higher (The behavioural model, Long sweeps).
 
 ## Stability and start-up
 
