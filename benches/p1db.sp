@@ -1,9 +1,11 @@
 madder p1db bench: input 1 dB compression in both ranges
 * A -30 dBm reference, then 1 dB steps from a first step up to the first one past the
-* crossing: the low range from -15 dBm, the high range from -24 dBm (its P1dB reaches
-* -20.6 dBm at ff, 1.08 V, 85 C, worst-case passives on the schematic), up to -6 dBm at most.  Available
-* power of the 50 ohm source at 1.9 GHz (EMF amplitude sqrt(8 x 50 x P)); LO 1.8 GHz,
-* 0.15 V peak a side through 50 ohm a side, common mode 0.95 V; 1 pF on each IF output.
+* crossing: the low range from -15 dBm, the high range from -24 dBm, up to -6 dBm at
+* most.  The high range's P1dB is lowest at ff, 1.08 V, 85 C, worst-case passives:
+* -20.2 dBm on the schematic, -19.7 dBm extracted.  The stop reads the gain as the post
+* does, so that the post finds the same crossing.  Available power of the 50 ohm source
+* at 1.9 GHz (EMF amplitude sqrt(8 x 50 x P)); LO 1.8 GHz, 0.15 V peak a side through
+* 50 ohm a side, common mode 0.95 V; 1 pF on each IF output.
 * Low range (the specification's row) and high range (the headroom the low range buys).
 * Each level is its own transient from its own operating point: 10 ns to settle and two
 * 10 ns windows.  tmax 10 ps keeps the low range's P1dB within 0.01 dB of 5 ps at tt, where

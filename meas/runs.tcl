@@ -1,6 +1,5 @@
 # Bench times and row figures of signoff runs, as Markdown tables for the design notes.
 #   tclsh meas/runs.tcl times DIR ...      seconds of each bench run, by bench and corner
-#   tclsh meas/runs.tcl rows OLD NEW       each row's figure by corner in both runs
 #   tclsh meas/runs.tcl figures OLD NEW [BENCH.FIGURE ...]
 #       each printed figure (or those named) by bench and corner in both runs,
 #       mismatch samples left out
@@ -15,7 +14,7 @@ proc run_arg {arg} {
     return [list $arg $arg]
 }
 
-package require csv
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # A run's time is from its deck (or a command bench's command line) to its last log;
 # mismatch samples add up.
@@ -99,77 +98,12 @@ proc times {args} {
     }
 }
 
-# values.csv: row, where, value, unit; a statistic row gives two values.
-proc values {top} {
-    set path [file join $top spec values.csv]
-    if {![file exists $path]} {
-        error "$path: missing"
-    }
-    set f [open $path r]
-    gets $f header
-    if {[lrange [csv::split $header] 0 3] ne {row where value unit}} {
-        error "$path: unexpected header: $header"
-    }
-    set d [dict create]
-    while {[gets $f line] >= 0} {
-        if {$line eq ""} continue
-        lassign [csv::split $line] row where value unit
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$path: $row at $where: not a number: $value"
-        }
-        dict lappend d [list $row $where] $value
-        dict set units $row $unit
-    }
-    close $f
-    return [list $d $units]
-}
-
-proc rows {old new} {
-    lassign [values $old] a units
-    lassign [values $new] b unitsb
-    set units [dict merge $units $unitsb]
-    puts "| row | where | unit | $old | $new | new less old |"
-    puts "|---|---|---|---|---|---|"
-    foreach key [lsort -index 0 [lsort -unique [concat [dict keys $a] [dict keys $b]]]] {
-        lassign $key row where
-        set va [expr {[dict exists $a $key] ? [dict get $a $key] : {}}]
-        set vb [expr {[dict exists $b $key] ? [dict get $b $key] : {}}]
-        set diff {}
-        if {[llength $va] && [llength $va] == [llength $vb]} {
-            foreach x $va y $vb {
-                lappend diff [format %+.4f [expr {$y - $x}]]
-            }
-        }
-        set show {}
-        foreach v [list $va $vb] {
-            lappend show [expr {[llength $v] ? [join [lmap x $v {format %.5g $x}] " to "] : "not run"}]
-        }
-        set change [join $diff ", "]
-        if {$change eq ""} {
-            set change -
-        }
-        puts "| $row | $where | [dict get $units $row] | [lindex $show 0] | [lindex $show 1] | $change |"
-    }
-}
-
 # Printed figures of one run: the post's log, or a command bench's.
 proc printed {dir} {
     foreach log {post.log command.log} {
         set path [file join $dir $log]
         if {[file exists $path]} {
-            set f [open $path r]
-            set d [dict create]
-            foreach line [split [read $f] \n] {
-                if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-                    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                        close $f
-                        error "$path: $name: not a number: $value"
-                    }
-                    dict set d $name $value
-                }
-            }
-            close $f
-            return $d
+            return [meas::figures $path]
         }
     }
     error "$dir: no post.log or command.log"
@@ -204,13 +138,6 @@ if {[info script] eq $::argv0} {
     lassign $argv mode
     switch -- $mode {
         times { times {*}[lrange $argv 1 end] }
-        rows {
-            if {[llength $argv] != 3} {
-                puts stderr "usage: tclsh meas/runs.tcl rows OLD NEW"
-                exit 2
-            }
-            rows [lindex $argv 1] [lindex $argv 2]
-        }
         figures {
             if {[llength $argv] < 3} {
                 puts stderr "usage: tclsh meas/runs.tcl figures OLD NEW \[BENCH.FIGURE ...\]"
@@ -219,7 +146,7 @@ if {[info script] eq $::argv0} {
             figures [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
         }
         default {
-            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | rows OLD NEW | figures OLD NEW"
+            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | figures OLD NEW"
             exit 2
         }
     }

@@ -93,24 +93,34 @@ proc bench::ripple {dir name} {
     return [expr {[dict get [dft::bin $t $x 1.8e9 $t0 $t1] mag] / 2}]
 }
 
+# Read window at IF fif: whole periods of the IF, 10 ns at least (whole periods of
+# the RF at 1.8 GHz + fif too, for the IFs run here).
+proc bench::if_window {fif} {
+    return [expr {max(10e-9, 1.0 / $fif)}]
+}
+
 # Conversion gain of an ifresp deck's raw file at IF fif (RF 1.8 GHz + fif),
-# settled over its last two 10 ns windows.
-proc bench::if_gain {dir name fif} {
+# settled within tol dB (settle_db unless given) over its last two windows.
+proc bench::if_gain {dir name fif {tol ""}} {
     variable settle_db
+    if {$tol eq ""} {
+        set tol $settle_db
+    }
     set d [meas::load $dir $name]
     set frf [expr {1.8e9 + $fif}]
-    lassign [meas::windows [raw::vector $d time] 10e-9] t0 t1 s0 s1
+    lassign [meas::windows [raw::vector $d time] [if_window $fif]] t0 t1 s0 s1
     set g [dict get [meas::gain $d $t0 $t1 $frf $fif] gain_db]
     set b [dict get [meas::gain $d $s0 $s1 $frf $fif] gain_db]
-    meas::settled "gain at [expr {$fif * 1e-6}] MHz IF in $name" $g $b $settle_db dB
+    meas::settled "gain at [expr {$fif * 1e-6}] MHz IF in $name" $g $b $tol dB
     return $g
 }
 
 # The ifresp deck at IF fif on the netlists of includes; its raw files renamed
-# to NAME_hi.raw and NAME_lo.raw.
+# to NAME_hi.raw and NAME_lo.raw.  The settling time covers the buffer's AC
+# coupling at the lower IFs.
 proc bench::if_run {dir name includes fif} {
     global here
-    set tstop [expr {max(10e-9, 250e-9 * 20e6 / $fif) + 20e-9}]
+    set tstop [expr {max(10e-9, 250e-9 * 20e6 / $fif) + 2 * [if_window $fif]}]
     spice::run $dir $name [file join $here ifresp.sp] $includes \
         [list ".param frf = [expr {1.8e9 + $fif}]" ".csparam tstop = $tstop"]
     foreach r {hi lo} {
@@ -492,32 +502,23 @@ proc bench::fit {dir} {
 }
 
 # The transistors' conversion gain against IF at -40 dBm, both ranges, for the
-# model's IF response (tclsh model/bench.tcl ifresp): run outside CI.  The RF
-# sits at 1.8 GHz plus the IF, each window holds whole periods of every tone,
-# and the settling time covers the buffer's AC coupling at the lower IFs.
+# model's IF response (tclsh model/bench.tcl ifresp): run outside CI.
 proc bench::ifresp {} {
-    global root here
-    set header [env SIGNOFF_HEADER]
+    global root
     set dir [env SIGNOFF_DIR]
+    set header [env SIGNOFF_HEADER]
     spiceinit $dir $header [file join $root build model madder.osdi]
     set trans [list $header [env SIGNOFF_NETLIST]]
     set rows [list "f_mhz,gain_hi_db,gain_lo_db"]
     set out {}
-    foreach {fif win} {20 50e-9 50 20e-9 100 10e-9 200 10e-9 300 10e-9 400 10e-9} {
-        set frf [expr {1.8e9 + $fif * 1e6}]
-        set settle [expr {max(10e-9, 250e-9 * 20 / $fif)}]
-        set tstop [expr {$settle + 2 * $win}]
-        spice::run $dir ifresp_$fif [file join $here ifresp.sp] $trans \
-            [list ".param frf = $frf" ".csparam tstop = $tstop"]
-        set row $fif
+    foreach fif {20e6 50e6 100e6 200e6 300e6 400e6} {
+        set mhz [format %g [expr {$fif * 1e-6}]]
+        if_run $dir ifresp_$mhz $trans $fif
+        set row $mhz
         foreach r {hi lo} {
-            set d [meas::load $dir ifresp_$r.raw]
-            lassign [meas::windows [raw::vector $d time] $win] t0 t1 s0 s1
-            set g [dict get [meas::gain $d $t0 $t1 $frf [expr {$fif * 1e6}]] gain_db]
-            set b [dict get [meas::gain $d $s0 $s1 $frf [expr {$fif * 1e6}]] gain_db]
-            meas::settled "gain at $fif MHz, range $r" $g $b 0.02 dB
+            set g [if_gain $dir ifresp_${mhz}_$r.raw $fif 0.02]
             append row [format ",%.4f" $g]
-            lappend out gain_${r}_${fif}_db $g
+            lappend out gain_${r}_${mhz}_db $g
         }
         lappend rows $row
     }

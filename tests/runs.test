@@ -15,10 +15,10 @@ proc bench_run {top bench corner seconds {logs {run.log post.log}}} {
     }
 }
 
-proc values_file {top lines} {
-    file mkdir [file join $top spec]
-    set f [open [file join $top spec values.csv] w]
-    puts $f "row,where,value,unit,netlist"
+proc figure_log {top bench corner log lines} {
+    set dir [file join $top spec $bench $corner]
+    file mkdir $dir
+    set f [open [file join $dir $log] w]
     foreach l $lines {puts $f $l}
     close $f
 }
@@ -49,15 +49,23 @@ test runs-1.4 {a command bench runs from its command line to command.log} -body 
     run_seconds $dir
 } -result 124
 
-test runs-2.1 {rows of two runs, with the difference} -body {
-    values_file $d/old {{gain_high,tt,8.6433,dB,configured}}
-    values_file $d/new {{gain_high,tt,8.6522,dB,configured}}
-    rows $d/old $d/new
-} -output "*| gain_high | tt | dB | 8.6433 | 8.6522 | +0.0089 |*" -match glob
+test runs-2.1 {figures of two runs, the named ones, with the difference} -body {
+    figure_log $d/old mix tt post.log {{gain_hi_db = 8.6433} {step_db = 6.3198}}
+    figure_log $d/new mix tt post.log {{gain_hi_db = 8.6522} {step_db = 6.3288}}
+    figures before=$d/old after=$d/new mix.gain_hi_db
+} -output "| bench | corner | figure | before | after | new less old |
+|---|---|---|---|---|---|
+| mix | tt | gain_hi_db | 8.6433 | 8.6522 | +0.0089 |
+"
 
-test runs-2.2 {a value that is not a number is an error} -body {
-    values_file $d/bad {{gain_high,tt,nan,dB,configured}}
-    values $d/bad
-} -returnCodes error -match glob -result {*not a number*}
+test runs-2.2 {a command bench's figures, and one the old run lacks} -body {
+    figure_log $d/new model tt command.log {{strong_err_db = 0.0098}}
+    figures before=$d/old after=$d/new model.strong_err_db
+} -output "*| model | tt | strong_err_db | not run | 0.0098 | - |*" -match glob
+
+test runs-2.3 {a figure that is not a number is an error} -body {
+    figure_log $d/bad mix tt post.log {{gain_hi_db = nan}}
+    printed $d/bad/spec/mix/tt
+} -returnCodes error -match glob -result {*gain_hi_db*}
 
 cleanupTests

@@ -160,9 +160,10 @@ conducting switch's triode edge at the LO crest, so the tail follows the drain
 and the swing leaks to the other side (design notes, design failure 17).  The
 low range also compresses in M1, whose degeneration limits its swing.  The
 model follows this with a coupling between the drains fitted at one strong
-level a range.  Its P1dB is within 0.11 dB of the transistors' at tt, and at
--21 dBm (high range) and -14 dBm (low range) its gain is within 0.5 dB of the
-transistors' at every corner (the results table's row model_strong).  Its
+level a range.  Its P1dB (model, `make sweeps`) is within 0.11 dB of the
+transistors' at tt (extracted, the CI run), and at -21 dBm (high range) and
+-14 dBm (low range) its gain is within 0.08 dB of the extracted transistors' at
+every corner (the results table's row model_strong, the CI run).  Its
 IIP3 sits about 0.6 dB above the transistors' (The behavioural model, Long sweeps).
 
 ## IF response

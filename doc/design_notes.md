@@ -587,6 +587,13 @@ attempt's change named in the entry).
     corner.  The first fix, a cubic in the drains' difference, also acted on
     the 0.2 V of LO ripple between the drains, which made most of it a fixed
     conductance; fitted at -19 dBm it gave a high-range P1dB of -12.91 dBm.
+    The triode coupling's fit then stopped the model bench at ff_hot twice (the
+    model bench at the five corners, extracted): k did not converge, because
+    the coupling makes the gain less than proportional to k, and later no
+    root was found, because the compression peaks and falls as the coupling
+    grows and the search stepped past the peak.  Fix: k is solved with the
+    slope of gain against k that its last two steps show, and the coupling's
+    bracket grows by 1.5 a step and takes the first root.
 
     | corner, range, level | loss (dB) | gate to drains (dB) | M1's share (dB) | drains to buffer (dB) | trough (V) | under the 1.10 V crest (V) |
     |---|---|---|---|---|---|---|
@@ -644,6 +651,32 @@ attempt's change named in the entry).
     compensation, which is not designed yet.  The row is a stretch row, met at
     every locked corner, and the gain holds at both crossings; the crossings'
     figure stays listed in signoff/pending.
+
+22. **`make sim` stopped at once on a fresh clone** (`make sim` on a clone
+    at 2e203d8 with an empty HOME).  signoff refused the
+    configuration because build/model/madder.osdi, which [spice] osdi names,
+    was not built, and `make sim` built only the layout.  Fix: `make sim` and
+    `make bench` build the model too, and `.ci/run` runs `make sim` on its
+    clean clone before `make check`; CI at 205671e printed the mix figures.
+23. **IIP3 read the integration's error** (iip3 at tt and ss_cold, extracted,
+    with the default reltol).  The intercept moved 0.105 dB from 5 ps at
+    10 ps but only 0.013 dB at 20 ps, so no step could be chosen: the
+    third-order products, 50 dB under the tones, sit near the default
+    reltol's error.  Fix: reltol 1e-4 in the iip3 deck, where 20 ps and 5 ps
+    agree within 0.001 dB; the old figure at 5 ps was 0.026 dB (tt) and
+    0.060 dB (ss_cold) off (The transient plan).
+24. **`make plots` broke on the new p1db runs** (`make plots` after the
+    model's fit).  meas/p1db_points.tcl still read the fixed list of powers
+    that post_p1db.tcl no longer holds, while each range now runs its own
+    levels.  Fix: the points come from each range's own files, with NaN
+    where a range has no step (tcltest case p1db-3.1).
+25. **iip3 ended the sign-off's spec check alone** (CI at 413f89a and 3ebda7f,
+    1126 s and 965 s).  signoff starts the runs in the order in which the
+    rows first name their benches, and the locked rows name iip3 last, so
+    its 290 s run at 5 ps started after every other.  Listing the benches
+    longest first in signoff/madder.toml changed nothing and was put back.
+    Fix: the iip3 deck at 20 ps (design failure 23), about 100 s; CI at
+    205671e took 689 s.
 
 ## The gain chain, per corner (hand table)
 
