@@ -1,0 +1,25 @@
+* madder_iq_gm: madder's transconductor with M1's ten units split between two tails
+.subckt madder_iq_gm rf vbn rng g taili tailq vss
+* input coupling as madder: 8.1 pF, ten times M1's gate at 1.9 GHz
+XCc1 g rf cap_cmim w=30e-6 l=30e-6
+XCc2 g rf cap_cmim w=30e-6 l=30e-6
+XCc3 g rf cap_cmim w=30e-6 l=30e-6
+XCc4 g rf cap_cmim w=30e-6 l=30e-6
+XCc5 g rf cap_cmim w=30e-6 l=30e-6
+XCc6 g rf cap_cmim w=30e-6 l=30e-6
+* gate bias, 10 kohm
+XRb vbn g vss rppd w=1e-6 l=37e-6
+* five units of Mref into each tail: one gate, one source, so I and Q share I1 and gm
+XM1i taili g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
+XM1q tailq g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
+* low-range degeneration as madder, 28 ohm
+XRs s vss vss rsil w=10e-6 l=40.4e-6
+XMsd s rng vss vss sg13_lv_nmos w=500e-6 l=0.13e-6 ng=50
+
+* wire loads until drawn, from madder's extraction: g 92 fF, tail 180 fF for ten units
+XCw1 g vss cparasitic c=90f
+XCw2 taili vss cparasitic c=100f
+XCw3 tailq vss cparasitic c=100f
+XCw4 s vss cparasitic c=20f
+XCw5 rf vss cparasitic c=70f
+.ends madder_iq_gm

@@ -1,0 +1,201 @@
+# post_iq.tcl: madder_iq's channels, their quadrature and the image rejection.
+#
+# Run after the iq bench as  tclsh meas/post_iq.tcl  with SIGNOFF_DIR set.
+# Reads iq_R_T.raw for the ranges R (hi, lo) and the tones T (w, the wanted at
+# 1.9 GHz; m, the image at 1.7 GHz), with vectors time, ifip, ifin, ifqp, ifqn,
+# vg, vdd, idd, taili, tailq, outip, outin, outqp, outqn, i1i, i1q, iref and
+# the follower currents fip, fin, fqp, fqn.  Figures over the last 10 ns:
+#   gain_R_C_db          channel C (i, q) at the wanted: IF at 100 MHz over vg
+#   step_C_db            gain_hi_C_db - gain_lo_C_db
+#   gain_err_db, phase_err_deg      Q against I at the wanted, high range
+#   gain_err_lo_db, phase_err_lo_deg    the same, low range
+#   irr_db, irr_lo_db    the ideal quadrature combination, wanted over image
+#   power_mw, power_lo_mw
+#   iref_ua, i1_ua, i1_ratio, i1_split (Q over I), i1_lo_share, tail_min_v,
+#   out_cm_v, out_cm_lo_v, ifp_cm_v   operating point, high range unless named
+#   fol_C_S_min_ma, fol_min_ma        each follower's least current, both ranges
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval post_iq {
+    variable settle_db 0.05
+    # The Q IF must sit within this of 90 degrees from the I IF, either way.
+    variable quad_tol_deg 45.0
+    variable vectors {time ifip ifin ifqp ifqn vg vdd idd taili tailq outip outin outqp outqn
+        i1i i1q iref fip fin fqp fqn}
+    variable tones {w 1.9e9 m 1.7e9}
+}
+
+# Complex helpers on {re im} pairs.
+proc post_iq::cdiv {a b what} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {!($d > 0)} {
+        error "zero denominator in $what"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+proc post_iq::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc post_iq::cabs {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+proc post_iq::carg {a} {
+    lassign $a ar ai
+    return [expr {atan2($ai, $ar)}]
+}
+
+# One channel's IF over the gate's tone, as {re im}, over [t0, t1].
+proc post_iq::phasor {data c f t0 t1} {
+    set t [raw::vector $data time]
+    set x [meas::sub [raw::vector $data if${c}p] [raw::vector $data if${c}n]]
+    set cif [dft::bin $t $x $meas::f_if $t0 $t1]
+    set crf [dft::bin $t [raw::vector $data vg] $f $t0 $t1]
+    set h [cdiv [list [dict get $cif re] [dict get $cif im]] \
+        [list [dict get $crf re] [dict get $crf im]] "channel $c (IF over gate at $f Hz)"]
+    if {![cabs $h] > 0} {
+        error "channel $c: no IF tone at $meas::f_if Hz"
+    }
+    return $h
+}
+
+# Both channels of one run, checked for settling: dict i -> {re im}, q -> {re im}.
+proc post_iq::channels {data name f} {
+    variable settle_db
+    set t [raw::vector $data time]
+    lassign [meas::windows $t $meas::span] t0 t1 s0 s1
+    set out {}
+    foreach c {i q} {
+        set h [phasor $data $c $f $t0 $t1]
+        set hp [phasor $data $c $f $s0 $s1]
+        meas::settled "gain of channel $c, $name" [meas::db20 [cabs $h] 1.0 $name] \
+            [meas::db20 [cabs $hp] 1.0 $name] $settle_db dB
+        dict set out $c $h
+    }
+    return $out
+}
+
+# Quadrature of one range from the wanted's and the image's channels.  The
+# wanted fixes the sign s of Q's quarter turn against I; the combination
+# I + Q exp(-j s pi/2) then adds the wanted and cancels the image.  Returns
+# gain_err_db phase_err_deg irr_db.
+proc post_iq::quadrature {wanted image range} {
+    variable quad_tol_deg
+    set pi [expr {acos(-1.0)}]
+    set r [cdiv [dict get $wanted q] [dict get $wanted i] "Q over I, range $range"]
+    set ph [expr {[carg $r] * 180.0 / $pi}]
+    if {abs(abs($ph) - 90.0) > $quad_tol_deg} {
+        error [format "range %s: Q is %.1f degrees from I at the wanted tone, not in quadrature" $range $ph]
+    }
+    set s [expr {$ph > 0 ? 1 : -1}]
+    set err_deg [expr {$ph - $s * 90.0}]
+    set err_db [meas::db20 [cabs $r] 1.0 "gain of Q over I, range $range"]
+    set turn [list 0.0 [expr {-$s}]]
+    set cw [cabs [cmul [dict get $wanted q] $turn]]
+    set sum_w [list [expr {[lindex [dict get $wanted i] 0] + [lindex [cmul [dict get $wanted q] $turn] 0]}] \
+        [expr {[lindex [dict get $wanted i] 1] + [lindex [cmul [dict get $wanted q] $turn] 1]}]]
+    set qm [cmul [dict get $image q] $turn]
+    set sum_m [list [expr {[lindex [dict get $image i] 0] + [lindex $qm 0]}] \
+        [expr {[lindex [dict get $image i] 1] + [lindex $qm 1]}]]
+    set aw [cabs $sum_w]
+    set am [cabs $sum_m]
+    if {!($am < $aw)} {
+        error [format "range %s: the image comes out of the combination at %.4g, not below the wanted's %.4g" $range $am $aw]
+    }
+    set irr [meas::db20 $aw $am "IRR, range $range"]
+    return [list $err_db $err_deg $irr]
+}
+
+proc post_iq::run {dir} {
+    variable vectors
+    variable tones
+    foreach r {hi lo} {
+        foreach {tone f} $tones {
+            set d($r,$tone) [meas::load $dir iq_${r}_$tone.raw]
+            foreach v $vectors {
+                raw::vector $d($r,$tone) $v
+            }
+            set h($r,$tone) [channels $d($r,$tone) "range $r, tone $tone" $f]
+        }
+    }
+
+    set out {}
+    foreach r {hi lo} {
+        foreach c {i q} {
+            set g($r,$c) [meas::db20 [cabs [dict get $h($r,w) $c]] 1.0 "gain, range $r, channel $c"]
+            lappend out gain_${r}_${c}_db $g($r,$c)
+        }
+    }
+    foreach c {i q} {
+        lappend out step_${c}_db [expr {$g(hi,$c) - $g(lo,$c)}]
+    }
+    foreach r {hi lo} suffix {"" _lo} {
+        lassign [quadrature $h($r,w) $h($r,m) $r] err_db err_deg irr
+        lappend out gain_err${suffix}_db $err_db phase_err${suffix}_deg $err_deg irr${suffix}_db $irr
+    }
+
+    # power, each range at the wanted
+    foreach r {hi lo} suffix {"" _lo} {
+        set dr $d($r,w)
+        set t [raw::vector $dr time]
+        lassign [meas::windows $t $meas::span] t0 t1
+        set p [dft::mean $t [meas::mul [raw::vector $dr vdd] [raw::vector $dr idd]] $t0 $t1]
+        if {!($p > 0)} {
+            error "supply power $p W ($r range) is not positive (idd must be positive into the chip)"
+        }
+        lappend out power${suffix}_mw [expr {$p * 1e3}]
+        set w($r) [list $t $t0 $t1]
+    }
+
+    # operating point, high range at the wanted
+    set hi $d(hi,w)
+    lassign $w(hi) t t0 t1
+    set iref [dft::mean $t [raw::vector $hi iref] $t0 $t1]
+    set i1i [dft::mean $t [raw::vector $hi i1i] $t0 $t1]
+    set i1q [dft::mean $t [raw::vector $hi i1q] $t0 $t1]
+    set i1 [expr {$i1i + $i1q}]
+    lappend out iref_ua [expr {$iref * 1e6}] i1_ua [expr {$i1 * 1e6}]
+    lappend out i1_ratio [meas::div $i1 $iref "i1_ratio (mean i1 / mean iref)"]
+    lappend out i1_split [meas::div $i1q $i1i "i1_split (mean i1, Q over I)"]
+    lassign $w(lo) tl l0 l1
+    set i1_lo [expr {[dft::mean $tl [raw::vector $d(lo,w) i1i] $l0 $l1] + [dft::mean $tl [raw::vector $d(lo,w) i1q] $l0 $l1]}]
+    lappend out i1_lo_share [meas::div $i1_lo $i1 "i1_lo_share (mean i1, low range / high range)"]
+    lappend out tail_min_v [expr {min([dft::min $t [raw::vector $hi taili] $t0 $t1], [dft::min $t [raw::vector $hi tailq] $t0 $t1])}]
+    foreach r {hi lo} name {out_cm_v out_cm_lo_v} {
+        lassign $w($r) tr r0 r1
+        set cm {}
+        foreach c {i q} {
+            lappend cm [dft::mean $tr [meas::avg [raw::vector $d($r,w) out${c}p] [raw::vector $d($r,w) out${c}n]] $r0 $r1]
+        }
+        lappend out $name [tcl::mathfunc::min {*}$cm]
+    }
+    set cm {}
+    foreach c {i q} {
+        lappend cm [dft::mean $t [meas::avg [raw::vector $hi if${c}p] [raw::vector $hi if${c}n]] $t0 $t1]
+    }
+    lappend out ifp_cm_v [tcl::mathfunc::min {*}$cm]
+
+    # followers' least current over the window, both ranges at the wanted
+    set least {}
+    foreach f {ip in qp qn} {
+        set m {}
+        foreach r {hi lo} {
+            lassign $w($r) tr r0 r1
+            lappend m [dft::min $tr [raw::vector $d($r,w) f$f] $r0 $r1]
+        }
+        set m [expr {1e3 * [tcl::mathfunc::min {*}$m]}]
+        lappend out fol_${f}_min_ma $m
+        lappend least $m
+    }
+    lappend out fol_min_ma [tcl::mathfunc::min {*}$least]
+    return $out
+}
+
+if {[meas::is_main [info script]]} {
+    meas::main post_iq {post_iq::run [meas::rundir]}
+}
