@@ -3,8 +3,11 @@ madder_iq iq bench: each channel's gain in both ranges, the image, power and ope
 * then the image at 1.7 GHz, high range (rng at vdd) then low range (vss), each of the four
 * its own transient from its own operating point: 10 ns to settle, then the post's two
 * 10 ns windows (19 wanted, 17 image and 18 LO periods).  I LO as madder's, 0.15 V peak
-* a side through 50 ohm a side, common mode 0.95 V; Q LO the same a quarter period later
-* (SIN phase -90 degrees).  rng through 1 kohm; 1 pF on each IF output.
+* a side through 50 ohm a side, common mode 0.95 V; Q LO the same a quarter period later.
+* The Q LO is written as a 138.889 ps delay, not as SIN's phase of -90 degrees: with the
+* phase, the operating point holds the Q pair fully steered, and the step that follows
+* takes the buffer's AC coupling tens of ns to forget.  After the delay the two forms are
+* the same wave.  rng through 1 kohm; 1 pF on each IF output.
 .include $ROOT/design/madder_iq.spice
 Vdd vdd 0 {vdd}
 Vrf rfs 0 sin(0 6.32456m 1.9e9)
@@ -45,9 +48,9 @@ XMkrqn drqn xdut.vbs 0 0 sg13_lv_nmos w=52e-6 l=0.5e-6 ng=13
 * Replicas of RL, R2 and Rset at this corner give the resistances: I1 from the loads'
 * drops, Iref from Rset's.
 Irl 0 nrl 100u
-XRLrep nrl 0 0 rsil w=2e-6 l=144e-6
+XRLrep nrl 0 0 rsil w=2e-6 l=158.4e-6
 Ir2 0 nr2 100u
-XR2rep nr2 0 0 rsil w=0.5e-6 l=550e-6
+XR2rep nr2 0 0 rsil w=0.5e-6 l=1000e-6
 Iset 0 nset 100u
 XRsetrep nset 0 0 rsil w=2e-6 l=81.4e-6 b=9
 

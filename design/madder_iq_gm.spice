@@ -12,8 +12,8 @@ XRb vbn g vss rppd w=1e-6 l=37e-6
 * five units of Mref into each tail: one gate, one source, so I and Q share I1 and gm
 XM1i taili g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
 XM1q tailq g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
-* low-range degeneration as madder, 28 ohm
-XRs s vss vss rsil w=10e-6 l=40.4e-6
+* low-range degeneration, 29.4 ohm: 5% over madder's buys headroom at ss_cold, R2 gives back the step
+XRs s vss vss rsil w=10e-6 l=42.4e-6
 XMsd s rng vss vss sg13_lv_nmos w=500e-6 l=0.13e-6 ng=50
 
 * wire loads until drawn, from madder's extraction: g 92 fF, tail 180 fF for ten units

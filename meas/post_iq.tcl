@@ -7,7 +7,9 @@
 # the follower currents fip, fin, fqp, fqn.  Figures over the last 10 ns:
 #   gain_R_C_db          channel C (i, q) at the wanted: IF at 100 MHz over vg
 #   step_C_db            gain_hi_C_db - gain_lo_C_db
-#   gain_err_db, phase_err_deg      Q against I at the wanted, high range
+#   gain_err_db, phase_err_deg      Q against I at the wanted, high range: the
+#                        gain of Q over I, and the angle of Q over I less its
+#                        nominal +90 or -90 degrees (whichever the wanted shows)
 #   gain_err_lo_db, phase_err_lo_deg    the same, low range
 #   irr_db, irr_lo_db    the ideal quadrature combination, wanted over image
 #   power_mw, power_lo_mw
@@ -50,29 +52,91 @@ proc post_iq::carg {a} {
     return [expr {atan2($ai, $ar)}]
 }
 
-# One channel's IF over the gate's tone, as {re im}, over [t0, t1].
-proc post_iq::phasor {data c f t0 t1} {
-    set t [raw::vector $data time]
-    set x [meas::sub [raw::vector $data if${c}p] [raw::vector $data if${c}n]]
+# One channel's IF over the gate's tone, as {re im}, over [t0, t1].  x is the
+# channel's differential IF with its drift taken out.
+proc post_iq::phasor {t x vg c f t0 t1} {
     set cif [dft::bin $t $x $meas::f_if $t0 $t1]
-    set crf [dft::bin $t [raw::vector $data vg] $f $t0 $t1]
+    set crf [dft::bin $t $vg $f $t0 $t1]
     set h [cdiv [list [dict get $cif re] [dict get $cif im]] \
         [list [dict get $crf re] [dict get $crf im]] "channel $c (IF over gate at $f Hz)"]
-    if {![cabs $h] > 0} {
+    if {!([cabs $h] > 0)} {
         error "channel $c: no IF tone at $meas::f_if Hz"
     }
     return $h
+}
+
+# The IF's DC still drifts under mismatch: the operating point holds the LO at
+# its common mode, where a pair's mismatch splits the current otherwise than the
+# running LO does, and that step decays through the buffer's AC coupling (about
+# 57 ns).  A slope over a window leaks into the 100 MHz bin (0.26 mV of IF at
+# 1 mV per 10 ns), so the drift is taken out before the DFT.  Every 10 ns window
+# holds whole periods of every tone, so means over windows sliding across
+# [s0, t1] see the drift alone; a quadratic fitted to them is subtracted.
+proc post_iq::detrend {t x s0 t0 t1} {
+    set span [expr {$t0 - $s0}]
+    set n 11
+    for {set j 0} {$j < $n} {incr j} {
+        set a [expr {$s0 + $j * ($t1 - $t0) / ($n - 1)}]
+        set u [expr {($a + 0.5 * $span - $t0) / $span}]
+        set row [list 1.0 $u [expr {$u * $u + 1.0 / 12}]]
+        set m [dft::mean $t $x $a [expr {$a + $span}]]
+        for {set r 0} {$r < 3} {incr r} {
+            for {set k 0} {$k < 3} {incr k} {
+                set key $r,$k
+                if {![info exists ata($key)]} {set ata($key) 0.0}
+                set ata($key) [expr {$ata($key) + [lindex $row $r] * [lindex $row $k]}]
+            }
+            if {![info exists atb($r)]} {set atb($r) 0.0}
+            set atb($r) [expr {$atb($r) + [lindex $row $r] * $m}]
+        }
+    }
+    lassign [solve3 [array get ata] [array get atb]] c0 c1 c2
+    return [lmap tc $t xc $x {
+        set u [expr {($tc - $t0) / $span}]
+        expr {$xc - ($c0 + $c1 * $u + $c2 * $u * $u)}
+    }]
+}
+
+# Solve a 3 x 3 system by Cramer's rule; a and b are array lists keyed r,k and r.
+proc post_iq::solve3 {alist blist} {
+    array set a $alist
+    array set b $blist
+    set det {{m} {
+        expr {[lindex $m 0 0] * ([lindex $m 1 1] * [lindex $m 2 2] - [lindex $m 1 2] * [lindex $m 2 1])
+            - [lindex $m 0 1] * ([lindex $m 1 0] * [lindex $m 2 2] - [lindex $m 1 2] * [lindex $m 2 0])
+            + [lindex $m 0 2] * ([lindex $m 1 0] * [lindex $m 2 1] - [lindex $m 1 1] * [lindex $m 2 0])}
+    }}
+    set m {}
+    for {set r 0} {$r < 3} {incr r} {
+        lappend m [list $a($r,0) $a($r,1) $a($r,2)]
+    }
+    set d [apply $det $m]
+    if {$d == 0} {
+        error "drift fit: singular system"
+    }
+    set out {}
+    for {set k 0} {$k < 3} {incr k} {
+        set mk $m
+        for {set r 0} {$r < 3} {incr r} {
+            lset mk $r $k $b($r)
+        }
+        lappend out [expr {[apply $det $mk] / $d}]
+    }
+    return $out
 }
 
 # Both channels of one run, checked for settling: dict i -> {re im}, q -> {re im}.
 proc post_iq::channels {data name f} {
     variable settle_db
     set t [raw::vector $data time]
+    set vg [raw::vector $data vg]
     lassign [meas::windows $t $meas::span] t0 t1 s0 s1
     set out {}
     foreach c {i q} {
-        set h [phasor $data $c $f $t0 $t1]
-        set hp [phasor $data $c $f $s0 $s1]
+        set x [meas::sub [raw::vector $data if${c}p] [raw::vector $data if${c}n]]
+        set x [detrend $t $x $s0 $t0 $t1]
+        set h [phasor $t $x $vg $c $f $t0 $t1]
+        set hp [phasor $t $x $vg $c $f $s0 $s1]
         meas::settled "gain of channel $c, $name" [meas::db20 [cabs $h] 1.0 $name] \
             [meas::db20 [cabs $hp] 1.0 $name] $settle_db dB
         dict set out $c $h
@@ -96,7 +160,6 @@ proc post_iq::quadrature {wanted image range} {
     set err_deg [expr {$ph - $s * 90.0}]
     set err_db [meas::db20 [cabs $r] 1.0 "gain of Q over I, range $range"]
     set turn [list 0.0 [expr {-$s}]]
-    set cw [cabs [cmul [dict get $wanted q] $turn]]
     set sum_w [list [expr {[lindex [dict get $wanted i] 0] + [lindex [cmul [dict get $wanted q] $turn] 0]}] \
         [expr {[lindex [dict get $wanted i] 1] + [lindex [cmul [dict get $wanted q] $turn] 1]}]]
     set qm [cmul [dict get $image q] $turn]
