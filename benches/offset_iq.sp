@@ -3,10 +3,10 @@ madder_iq offset bench: each channel's untrimmed differential IF DC offset, high
 * side, common mode 0.95 V; the Q LO the same a quarter period later, as a SIN delay, so
 * that the operating point holds both pairs balanced.  rng through 1 kohm to vdd (high
 * range); 1 pF on each IF output.  Once the LO runs, each pair's mismatch steps its
-* outp - outn, and the step reaches the follower gates through the buffer's 2.8 MHz AC
-* coupling (1 pF, 56 kohm), faster than madder's 2 MHz.  400 ns at 20 ps as madder's: over
-* 20 mismatch samples at tt on the schematic the last two 10 ns windows differed by
-* 0.003 mV at most, against the post's 0.05 mV.  The post takes the mean of ifp - ifn over
+* outp - outn, and the step reaches the follower gates through the buffer's 2 MHz AC
+* coupling (2 pF, 39 kohm), as madder's.  400 ns at 20 ps as madder's: over 20 mismatch
+* samples at tt on the schematic the last two 10 ns windows differed by 0.014 mV at most,
+* against the post's 0.05 mV.  The post takes the mean of ifp - ifn over
 * the last 10 ns (18 LO periods) and checks the 10 ns before it.  Each channel's file goes
 * to its own folder (i, q) under madder's name and vectors, for madder's post.
 .include $ROOT/design/madder_iq.spice

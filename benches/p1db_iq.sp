@@ -3,8 +3,8 @@ madder_iq p1db bench: input 1 dB compression of each channel in both ranges
 * (high range), each level its own 30 ns transient at 10 ps (10 ns to settle, two 10 ns
 * windows).  One transient gives both channels, so the steps go on until both are past
 * their crossing, or up to -6 dBm.  The channel that crosses first gets deeper steps,
-* which its post reads but does not judge.  The high range's lowest P1dB on the schematic,
-* of tt, ss_cold and ff_hot, was -18.2 dBm at ff_hot, 6 dB above its first step.
+* which its post reads but does not judge.  The high range's lowest P1dB on the schematic
+* over the 24 crossings is -20.4 dBm at ff, 1.08 V, 85 C, wcs, 3.6 dB above its first step.
 * Available power of the 50 ohm source at 1.9 GHz (EMF amplitude sqrt(8 x 50 x P)).  I LO
 * as madder's, 0.15 V peak a side through 50 ohm a side, common mode 0.95 V.  The Q LO is
 * the same a quarter period later, as a SIN delay, so that the operating point holds the Q
