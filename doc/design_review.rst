@@ -286,10 +286,14 @@ record or a document is in the wrong form.
      - I Q Q I I, Mref, I I Q Q I: three I and two Q on each side, a current
        ratio of 1.5 (IRR about 14 dB, hand estimate)
      - high
-     - Five and five with both centroids on Mref.  This comes with the
-       quadrature mixer's layout
-     - not yet built: LVS of the drawn madder_iq and its IRR rows, with the
-       quadrature mixer
+     - Five and five with both centroids on Mref.  The schematic holds five
+       and five (madder_iq_gm); the drawn order comes with the quadrature
+       mixer's layout
+     - the planted fault m1_six_four (one unit on the other tail, six against
+       four, a schematic patch) is caught by both IRR rows at every corner in
+       the CI run, the high range's IRR falling to 15.8 to 18.1 dB and the
+       low range's to 16.0 to 38.8 dB (38.8 dB at ff_hot); not yet built: the
+       drawn order, its LVS and the fault's layout half (signoff/pending)
    * - Q2
      - A compression term on the drain voltage also moves the small-signal
        gain, because the drains carry the LO ripple at every level
@@ -307,20 +311,26 @@ record or a document is in the wrong form.
        sinks take 8.9 mW against 7.7 mW (hand working)
      - medium
      - Sinks near 0.7 mA, the drains' ripple as in madder, and each
-       follower's least current printed at every corner.  This comes with
-       the quadrature mixer
-     - not yet built: the power row of madder_iq and the followers' least
-       current, with the quadrature mixer
+       follower's least current printed at every corner.  The sinks are 13
+       units of Mrs, 0.74 mA at tt
+     - madder_iq's power rows in the CI run, on the schematic: 7.19 mW (high
+       range) and 6.58 mW (low range) at tt; the printed row op_follower,
+       each follower's least current, 0.205 mA (ss_cold) to 0.422 mA
+       (ff_cold).  The follower's swing measured C_L w_LO v_LO at 31.6 mV a
+       side (0.36 mA at tt, iq bench), once C_L w_LO rather than twice, and
+       the smaller followers pass less of the drains' 88 mV of LO than
+       madder's 44 mV a side (design notes, The quadrature mixer)
    * - Q4
      - Mean less three sigma of IRR in dB fails a sound design
      - with mismatch dominant the spread of IRR in dB is about 9.7 dB, so a
        30 dB row would need the gain error's sigma under 0.43% (hand working)
      - medium
      - Rows on the gain error (0.25 dB) and phase error (2 degrees), mean
-       plus and minus three sigma over 20 seeds, each seed's IRR printed.
-       This comes with the quadrature mixer
-     - not yet built: the gain and phase error rows of madder_iq, 20 seeds at
-       tt
+       plus and minus three sigma over 20 seeds, each seed's IRR printed
+     - rows gain_error and phase_error of madder_iq in the CI run, on the
+       schematic: -0.073 to 0.108 dB and -0.224 to 0.364 degrees; each seed's
+       IRR is printed by the iq bench, 44.5 to 70.9 dB, and tabled with the
+       seed's errors in the design notes (The quadrature mixer, Mismatch)
    * - Q5
      - The settling rule of the quadrature plan and the new seeds do not fit
        CI's time
@@ -331,5 +341,9 @@ record or a document is in the wrong form.
        operating point, settled by the two-window check alone; the seconds of
        each bench in the design notes
      - CI wall time, 689 s at commit 205671e; the seconds of each bench in the
-       design notes (The transient plan).  The quadrature mixer's benches
-       follow the same plan when they are built
+       design notes (The transient plan).  madder_iq's benches follow the
+       same plan (the iq bench: four 30 ns transients at 20 ps, each from its
+       own operating point), and the iq post takes out the drift that the
+       mismatch seeds leave in the IF's DC (design failure 27); CI with
+       madder_iq took CI_IQ s, its benches' seconds on the schematic in the
+       design notes (The quadrature mixer, Bench times)

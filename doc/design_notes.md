@@ -7,7 +7,8 @@ corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
 stands in the README and the datasheet.  The circuit and its layout have not
 changed since commit 98083f7, and the layout's figures below were first taken
 from its CI run.  The benches' transient plan changed since (The transient
-plan), which moved the circuit's figures by 0.03 dB or less.
+plan), which moved the circuit's figures by 0.03 dB or less.  The quadrature
+mixer madder_iq, on the schematic so far, has its own section below.
 
 ## Layout
 
@@ -367,6 +368,228 @@ The stretch row op_i1_ratio leaves its 9 to 11 band at the two hot fast crossing
 with worst-case passives, 11.30 at 1.08 V and 11.02 at 1.32 V (extracted), with
 the gain held there (design failure 21).
 
+## The quadrature mixer (madder_iq, schematic)
+
+madder_iq gives I and Q IFs from one RF input.  The input, the bias and the RF
+current are madder's: one Cc and Rb on one gate g, one madder_bias (the same
+file, unchanged), and M1's ten units split five and five between taili and
+tailq, sharing the gate and the switched degeneration at their common source.
+Each channel then has its own pair, load and buffer at half the current and
+about twice the impedance (madder_iq_pair, madder_iq_load and madder_iq_buf, one
+instance a channel).  The new blocks are files of their own, so madder's files
+and figures do not move.  Until madder_iq is drawn, each new block carries
+estimated wire loads taken from madder's extraction (The layout), scaled to the
+channel: 100 fF on each tail, 90 fF on g, 60 fF on each drain, 25 fF on each
+follower gate.
+
+Every madder_iq bench drives the I LO exactly as madder's benches drive theirs,
+and the Q LO as the same wave a quarter LO period (138.889 ps) later, written as
+a SIN delay rather than as a -90 degree phase (design failure 26).  The figures
+below are from `signoff run signoff/madder_iq.toml` of the CI run named under
+Results in the README, on the schematic, unless a run is named.
+
+### Sizes
+
+| device | madder | madder_iq, each channel | why |
+|---|---|---|---|
+| M1 | ten units of Mref | five units to each tail, one gate and one source | the same I1, gm and input; the halves must match for the gain error |
+| Rs | 28.0 ohm | 29.4 ohm | headroom at ss_cold (below) |
+| pair halves | 90 / 0.13 um | 45 / 0.13 um | madder's current density, so the same steering |
+| RL | 252 ohm | 554 ohm | 1.1 times madder's V_R: the gain that the headroom needs |
+| Cf | 1.0 pF | 0.46 pF | madder's IF pole and LO ripple at 2.2 times RL |
+| R2 | 3.7 kohm | 13.7 kohm | about 0.35 dB of the step, against madder's 0.6 dB |
+| Msp, Msn | 64 / 0.13 um | 32 / 0.13 um | Ron under 1% of R2 |
+| Cap, Can | 2 pF | 2 pF | one 1 pF unit lost 0.26 dB to the follower gate |
+| Rg | 39 kohm | 39 kohm | AC corner 2 MHz at tt, as madder |
+| followers | 60 / 0.5 um a side | 40 / 0.5 um a side | near madder's current density |
+| sinks | 80 / 0.5 um (20 Mrs), 1.05 mA | 52 / 0.5 um (13 Mrs), 0.74 mA | the LO current into 1 pF with room, power near 7.2 mW |
+
+### Budgets set before simulation
+
+**Power.** Madder's I1 and bias (2.5, 0.25 and 0.1 mA by the architecture's
+budget) and four sinks of 13 Mrs units, 0.68 mA each at Mrs's own Vds: 5.6 mA
+and 6.8 mW by hand.  The iq bench gives 6.0 mA, 7.19 mW in the high range and
+6.58 mW in the low range at tt, against 7.7 mW.  The difference is the sinks,
+which run at the outputs' 0.64 V, 9% above their mirror ratio (0.74 mA), and
+I1 at 2.65 mA.
+
+**LO current at the buffer.** Each follower sources its 1 pF's current, C_L
+w_LO v_LO at the LO, on top of its sink's.  With madder's 44 mV a side at the
+output, C_L w_LO = 11.3 mS gives 0.50 mA peak, which leaves 0.24 mA of a
+0.74 mA sink at tt.  The smaller followers carry less of the drains' LO to the
+output (their output pole falls with their gm), so the iq bench finds 31.6 mV a
+side at tt and 0.36 mA of peak load current.  The bench's sink replica shows the
+same swing directly: the follower's current runs from 0.39 to 1.16 mA about
+its 0.74 mA mean in the high range, and its least over both ranges is 0.34 mA.  The least over the corners is 0.205 mA at ss_cold, and 0.203 mA over
+the crossings (ss, 1.08 V, -40 C, bcs).  The drains carry 88 mV a side of LO
+at tt (madder's about 98 mV, extracted).
+
+**IRR.** With A the Q over I gain ratio and theta the phase error, the image
+rejection is (1 + 2 A cos theta + A^2) / (1 - 2 A cos theta + A^2), about
+4 / (eps^2 + theta^2) for eps = A - 1.  Without mismatch the two channels are
+the same circuit, so the budget is the kit's mismatch.  Its figures, from the
+kit's mismatch models: sigma(Vt) = 3.9 mV / sqrt(W L) for lv NMOS with sigma(L)
+2 nm and sigma(W) 4 nm per device, rsil 1.2% / sqrt(W L) in um, cap_cmim 1% /
+sqrt(area) in um.  A scratch deck of device pairs at tt, 20 seeds (not
+committed), gave a ratio sigma of 0.75% for two five-unit halves of M1 at
+Vgs 0.55 V, 0.091% for two 144 um loads and 0.077% for two 0.5 pF Cf, each
+close to the hand figure.
+
+| term | how it enters | sigma |
+|---|---|---|
+| gain: M1's halves | RF current ratio, about half the DC current ratio (0.75%) | 0.38% |
+| gain: RL | each channel's mean of two loads, I against Q | 0.07% |
+| gain: Cf, followers, steering | second order at f/fp = 0.22 | under 0.01% |
+| gain, in all | | 0.39%, 0.034 dB |
+| phase: IF poles | 0.21 rad per unit of pole mismatch (0.09%) | 0.011 deg |
+| phase: LO paths | 50 ohm into each pair's gate (about 5 ps), gate capacitance from sigma(L) on 0.13 um, 1.1% between channels | 0.036 deg |
+| phase, in all | | 0.038 deg |
+
+At three sigma, 0.10 dB and 0.11 degrees give eps^2 + theta^2 = 1.4e-4 and an
+IRR near 45 dB, against the rows' 0.25 dB and 2 degrees.  The 20 seeds (below)
+gave a gain error sigma of 0.030 dB, as budgeted, and a phase error sigma of
+0.098 degrees, more than twice the budget: the phase error follows M1's split
+too (seeds 12 and 15, the largest splits, carry the largest phase errors).
+Each half's current sets its pair's gm and so the pole that the tail's
+capacitance makes with it near 7 GHz, and at 1.9 GHz that pole turns the
+phase by about 0.12 degrees per percent of split.  The budget missed that
+term; it stays well inside the row.
+
+### From the first cut to the channel as built
+
+The first cut (commit 31aed19: RL 504 ohm, Cf 0.5 pF, R2 7.5 kohm, Cap 1 pF
+with Rg 56 kohm, Rs as madder's) met every row but one: the headroom at
+ss_cold was 2.82 dB on I and 2.80 dB on Q (design failure 28).  The trials
+below are scratch copies of the blocks (not committed), each run with the p1db
+bench at ss_cold and ff_hot and the iq bench at ss_cold, ss_hot, ff_cold and
+ff_hot; Q is within 0.05 dB of I throughout, and the table gives I.
+
+| trial | change from the first cut | headroom ss_cold (dB) | step ff_cold (dB) | P1dB low ff_hot (dBm) | gain ss_cold (dB) |
+|---|---|---|---|---|---|
+| first cut | | 2.82 | 7.31 | -11.35 | 8.02 |
+| A | Cap 2 pF, Rg 39 kohm | 2.86 | 7.31 | not run | 8.28 |
+| B | A, RL 1.1 times (554 ohm), Cf 0.46 pF | 3.27 | 7.34 | not run | 8.99 |
+| C | B, R2 11 kohm | 3.24 | 7.15 | -13.03 | 8.96 |
+| D | C, Rs 30.5 ohm | 3.38 | 7.53 | -12.21 | 8.96 |
+| E | B, R2 13.7 kohm, Rs 31.9 ohm | 3.43 | 7.64 | -11.86 | 8.94 |
+| G | A, RL 1.07 times, Cf 0.47 pF, R2 11 kohm | 3.12 | 7.14 | -12.56 | 8.76 |
+| H | B, R2 16.5 kohm, Rs 30.5 ohm | 3.33 | 7.37 | -12.34 | 8.96 |
+| I, built | B, R2 13.7 kohm, Rs 29.4 ohm | 3.30 | 7.27 | -12.67 | 8.94 |
+| madder, extracted | | 3.12 | 7.32 | -12.39 | 8.60 |
+
+More gain makes the high range compress earlier at its drains, which widens
+the headroom, but at ff_hot the low range also compresses at the drains, so RL
+trades the headroom at ss_cold against the low range's P1dB at ff_hot.  Rs buys
+headroom and step together, and R2 gives step back at every corner.  Trial I
+takes more margin than madder has on both of madder's thinnest figures (the
+headroom 0.30 dB over its row against 0.12 dB, the step 0.23 dB under its limit
+against 0.18 dB) and leaves the low range's P1dB 1.33 dB over its row.
+
+### Per corner
+
+| corner | gain high I / Q (dB) | step I / Q (dB) | P1dB low I / Q (dBm) | headroom I / Q (dB) | IRR high / low (dB) | power (mW) | least follower current (mA) | drains (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.06 / 9.06 | 6.29 / 6.29 | -8.89 / -8.92 | 5.70 / 5.69 | 87.6 / 94.5 | 7.19 | 0.336 | 0.833 |
+| ss_cold | 8.94 / 8.94 | 5.70 / 5.70 | -10.40 / -10.42 | 3.30 / 3.28 | 82.3 / 85.4 | 4.69 | 0.205 | 0.824 |
+| ss_hot | 6.61 / 6.61 | 5.23 / 5.23 | -9.37 / -9.41 | 4.45 / 4.42 | 85.5 / 88.1 | 4.94 | 0.264 | 0.779 |
+| ff_cold | 11.27 / 11.27 | 7.27 / 7.27 | -8.51 / -8.54 | 6.76 / 6.75 | 87.2 / 83.5 | 10.75 | 0.422 | 0.892 |
+| ff_hot | 6.17 / 6.17 | 5.21 / 5.21 | -12.67 / -12.71 | 7.05 / 7.03 | 83.8 / 94.2 | 6.38 | 0.354 | 0.703 |
+
+Power is a row at tt only.  Without mismatch the two channels agree within
+0.002 dB and 0.01 degrees at every corner, so the IRR of 82 dB or more is set by
+the DFT's and the integration's residue, not by the circuit.  The noise figure
+estimate at tt is 7.93 dB (I) and 7.92 dB (Q), against madder's 7.05 dB
+extracted, because each channel's half of M1 and its load carry their own
+noise into half the conversion current.
+
+### Mismatch
+
+The gain and phase error rows run the iq bench over 20 seeds at tt (the high
+range's figures are judged).  Each seed:
+
+| seed | gain error (dB) | phase error (deg) | IRR (dB) | I1 split, Q over I |
+|---|---|---|---|---|
+| 1 | +0.007 | +0.027 | 67.2 | 1.0081 |
+| 2 | +0.040 | +0.172 | 52.0 | 1.0067 |
+| 3 | -0.032 | -0.046 | 53.2 | 0.9948 |
+| 4 | +0.022 | +0.053 | 56.8 | 1.0076 |
+| 5 | -0.006 | -0.007 | 65.3 | 0.9992 |
+| 6 | +0.004 | -0.047 | 64.8 | 1.0147 |
+| 7 | +0.009 | +0.100 | 62.9 | 1.0042 |
+| 8 | -0.005 | -0.007 | 70.9 | 1.0050 |
+| 9 | +0.023 | +0.063 | 55.7 | 0.9947 |
+| 10 | +0.011 | +0.028 | 62.4 | 1.0011 |
+| 11 | +0.001 | -0.006 | 67.8 | 1.0008 |
+| 12 | +0.101 | +0.308 | 44.5 | 1.0261 |
+| 13 | -0.015 | -0.004 | 60.5 | 1.0062 |
+| 14 | -0.002 | +0.008 | 63.0 | 0.9928 |
+| 15 | +0.075 | +0.286 | 46.6 | 1.0105 |
+| 16 | +0.009 | +0.044 | 65.6 | 1.0038 |
+| 17 | +0.030 | +0.064 | 55.2 | 1.0158 |
+| 18 | +0.034 | +0.139 | 53.4 | 1.0095 |
+| 19 | +0.017 | +0.134 | 58.9 | 1.0103 |
+| 20 | +0.029 | +0.095 | 54.9 | 1.0101 |
+
+Mean plus and minus three sigma: gain error -0.073 to 0.108 dB (sigma
+0.030 dB), phase error -0.224 to 0.364 degrees (sigma 0.098 degrees), against
+0.25 dB and 2 degrees.  The seeds' IRR runs from 44.5 to 70.9 dB.  The offset
+rows over the same 20 seeds: I from -4.61 to 5.36 mV and Q from -6.51 to
+6.67 mV (mean plus and minus three sigma), against 20 mV.  The followers and sinks are two
+thirds of madder's, so the hand figure is 1.2 times madder's 1.41 mV, about
+1.7 mV; the seeds give sigma 1.66 mV (I) and 2.20 mV (Q), each a 20-seed
+estimate within about 16%.
+
+### Crossings
+
+The 24 crossings of process, supply, temperature and passives ran once on the
+schematic outside CI, from a scratch configuration holding
+signoff/madder_iq.toml's benches and rows without its mismatch rows and faults
+and adding the crossings as corners x_PROCESS_SUPPLY_TEMPERATURE_PASSIVES (not
+committed), at commit 6334887:
+
+    signoff sim build/crossings_iq.toml iq p1db -j 5 \
+        --corner x_tt_108_m40_wcs,...,x_ff_132_85_bcs
+
+| crossing | gain high I / Q (dB) | step I / Q (dB) | P1dB low I / Q (dBm) | P1dB high I (dBm) | headroom I / Q (dB) | IRR high / low (dB) | power (mW) | least follower current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, -40 C, wcs | 9.35 / 9.35 | 6.07 / 6.07 | -10.16 / -10.18 | -14.89 | 4.73 / 4.71 | 83.1 / 103.2 | 5.43 | 0.244 |
+| tt, 1.08 V, -40 C, bcs | 7.85 / 7.85 | 5.59 / 5.59 | -10.52 / -10.56 | -15.15 | 4.63 / 4.61 | 84.9 / 109.2 | 6.77 | 0.238 |
+| tt, 1.08 V, 85 C, wcs | 7.80 / 7.80 | 5.97 / 5.97 | -10.39 / -10.41 | -16.86 | 6.46 / 6.45 | 85.5 / 91.4 | 4.59 | 0.290 |
+| tt, 1.08 V, 85 C, bcs | 6.69 / 6.69 | 5.45 / 5.45 | -10.37 / -10.41 | -16.34 | 5.97 / 5.95 | 86.3 / 94.0 | 5.64 | 0.307 |
+| tt, 1.32 V, -40 C, wcs | 10.86 / 10.86 | 6.94 / 6.94 | -8.43 / -8.45 | -13.88 | 5.45 / 5.43 | 83.6 / 84.1 | 9.61 | 0.373 |
+| tt, 1.32 V, -40 C, bcs | 9.25 / 9.25 | 6.45 / 6.45 | -8.84 / -8.88 | -14.27 | 5.43 / 5.40 | 86.8 / 84.3 | 11.98 | 0.357 |
+| tt, 1.32 V, 85 C, wcs | 9.32 / 9.32 | 6.75 / 6.75 | -7.81 / -7.83 | -14.31 | 6.51 / 6.49 | 84.7 / 93.6 | 7.73 | 0.418 |
+| tt, 1.32 V, 85 C, bcs | 8.07 / 8.07 | 6.22 / 6.22 | -7.86 / -7.91 | -13.97 | 6.12 / 6.09 | 86.5 / 89.8 | 9.53 | 0.437 |
+| ss, 1.08 V, -40 C, wcs | 8.94 / 8.94 | 5.70 / 5.70 | -10.40 / -10.42 | -13.70 | 3.30 / 3.28 | 82.3 / 85.4 | 4.69 | 0.205 |
+| ss, 1.08 V, -40 C, bcs | 7.52 / 7.52 | 5.26 / 5.26 | -10.59 / -10.62 | -14.12 | 3.54 / 3.52 | 83.0 / 85.2 | 5.87 | 0.203 |
+| ss, 1.08 V, 85 C, wcs | 7.63 / 7.63 | 5.71 / 5.71 | -9.43 / -9.45 | -14.10 | 4.66 / 4.65 | 82.3 / 100.0 | 4.00 | 0.247 |
+| ss, 1.08 V, 85 C, bcs | 6.61 / 6.61 | 5.23 / 5.23 | -9.37 / -9.41 | -13.82 | 4.45 / 4.42 | 85.5 / 88.1 | 4.94 | 0.264 |
+| ss, 1.32 V, -40 C, wcs | 10.65 / 10.65 | 6.60 / 6.60 | -8.74 / -8.76 | -13.19 | 4.45 / 4.44 | 89.0 / 82.5 | 8.55 | 0.327 |
+| ss, 1.32 V, -40 C, bcs | 9.11 / 9.11 | 6.15 / 6.15 | -9.09 / -9.14 | -13.72 | 4.63 / 4.60 | 83.4 / 88.6 | 10.70 | 0.314 |
+| ss, 1.32 V, 85 C, wcs | 9.22 / 9.22 | 6.46 / 6.46 | -7.78 / -7.80 | -12.74 | 4.96 / 4.94 | 83.7 / 92.1 | 6.90 | 0.368 |
+| ss, 1.32 V, 85 C, bcs | 8.06 / 8.06 | 5.98 / 5.97 | -7.80 / -7.84 | -12.63 | 4.84 / 4.81 | 84.3 / 90.0 | 8.54 | 0.388 |
+| ff, 1.08 V, -40 C, wcs | 9.88 / 9.88 | 6.44 / 6.44 | -10.85 / -10.87 | -17.16 | 6.31 / 6.31 | 87.2 / 87.8 | 6.24 | 0.286 |
+| ff, 1.08 V, -40 C, bcs | 8.28 / 8.28 | 5.90 / 5.90 | -11.43 / -11.46 | -17.34 | 5.92 / 5.90 | 87.9 / 84.2 | 7.75 | 0.276 |
+| ff, 1.08 V, 85 C, wcs | 7.27 / 7.28 | 5.67 / 5.67 | -12.66 / -12.69 | -20.41 | 7.74 / 7.73 | 90.1 / 91.2 | 5.20 | 0.336 |
+| ff, 1.08 V, 85 C, bcs | 6.17 / 6.17 | 5.21 / 5.21 | -12.67 / -12.71 | -19.72 | 7.05 / 7.03 | 83.8 / 94.2 | 6.38 | 0.354 |
+| ff, 1.32 V, -40 C, wcs | 11.27 / 11.27 | 7.27 / 7.27 | -8.51 / -8.54 | -15.28 | 6.76 / 6.75 | 87.2 / 83.5 | 10.76 | 0.422 |
+| ff, 1.32 V, -40 C, bcs | 9.57 / 9.57 | 6.72 / 6.72 | -9.07 / -9.13 | -15.57 | 6.50 / 6.46 | 89.3 / 88.9 | 13.36 | 0.401 |
+| ff, 1.32 V, 85 C, wcs | 9.50 / 9.50 | 6.95 / 6.95 | -8.72 / -8.74 | -16.82 | 8.11 / 8.09 | 89.6 / 89.4 | 8.59 | 0.469 |
+| ff, 1.32 V, 85 C, bcs | 8.17 / 8.17 | 6.38 / 6.38 | -8.86 / -8.91 | -16.38 | 7.52 / 7.50 | 88.8 / 94.7 | 10.55 | 0.488 |
+
+Every row holds at every crossing, and each least margin falls on a locked
+corner: gain 6.17 dB at ff_hot, the step 7.27 dB at ff_cold (and 5.21 dB at
+ff_hot), the low range's P1dB -12.71 dBm at ff_hot, the headroom 3.28 dB at
+ss_cold, the IRR 82.3 dB at ss_cold.  The least follower current, a printed
+row, is 0.203 mA at ss, 1.08 V, -40 C, bcs, against 0.205 mA at ss_cold.  The
+high range's lowest P1dB is -20.4 dBm at ff, 1.08 V, 85 C, wcs, 3.6 dB above the
+p1db bench's first step.  Power reaches 13.4 mW at ff, 1.32 V, -40 C, bcs.
+The crossings add no corner and no project row.
+
+### Bench times
+
+TIMES_TABLE
+
 ## Design failures: cause and fix
 
 Each entry is a failure seen in simulation or in the layout's checks, with its
@@ -677,6 +900,39 @@ attempt's change named in the entry).
     longest first in signoff/madder.toml changed nothing and was put back.
     Fix: the iip3 deck at 20 ps (design failure 23), about 100 s; CI at
     205671e took 689 s.
+26. **madder_iq's Q channel did not settle** (iq, tt, schematic, first cut).
+    Q's gain read 10.13 dB over the last window and 11.28 dB over the one
+    before, while I's settled.  With SIN's phase at -90 degrees the Q LO
+    starts at its trough, so the operating point holds the Q pair fully
+    steered, and the step at its drains when the LO starts running passes the
+    buffer's AC coupling and decays over tens of ns.  Fix: the Q LO is the I LO
+    delayed by a quarter period (138.889 ps), the same wave after the delay,
+    which starts at the common mode as the I LO does.
+27. **Mismatch seeds of the iq bench did not settle** (iq, tt, 20 seeds,
+    schematic).  Three of 20 seeds failed the 0.05 dB check in the low range
+    (0.057 dB between windows).  Under mismatch each pair splits I1 at the
+    operating point, where the LO sits at its common mode, otherwise than the
+    running LO does, and the resulting step at the drains decays through the
+    buffer's coupling: the IF's DC fell about 1 mV in 10 ns, and a slope over
+    one window leaks into the 100 MHz bin (0.26 mV of IF there).  A straight
+    line through the two windows' means still left 0.04 mV, because the
+    slope changes from window to window.  Fix: post_iq.tcl fits a quadratic to
+    10 ns means sliding across both windows (each holds whole periods of every
+    tone, so they see the drift alone) and subtracts it before the DFT; the
+    windows then agree within 0.0001 mV (tcltest case iq-8.1).  The same drift
+    had shown as a 0.03 dB gain error without mismatch, which went away.
+    madder's mix post keeps its plain DFT; its benches run without mismatch.
+28. **madder_iq's headroom was 2.80 dB at ss_cold** (p1db, schematic, first
+    cut at 31aed19; the row is 3 dB).  The channel's gain was 0.74 dB under
+    madder's schematic at ss_cold: 0.26 dB at the buffer, whose 1 pF coupling
+    lost more to the follower gate than madder's 2 pF, and the rest in the
+    estimated wire loads, which cost a half-current tail twice what they cost
+    madder's (its pair's gm is half).  With less gain the high range's drains
+    reach the switches' triode edge at a higher input, so the high range
+    compressed 0.83 dB later than madder's while the low range, bound by M1,
+    did not move.  Fix: the coupling back at 2 pF, RL 1.1 times two of
+    madder's, Rs 29.4 ohm and R2 13.7 kohm (The quadrature mixer, From the
+    first cut to the channel as built): 3.28 dB.
 
 ## The gain chain, per corner (hand table)
 
