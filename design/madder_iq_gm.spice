@@ -14,6 +14,7 @@ XM1i taili g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
 XM1q tailq g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
 * low-range degeneration, 29.4 ohm: 5% over madder's buys headroom at ss_cold, R2 gives back the step
 XRs s vss vss rsil w=10e-6 l=42.4e-6
+* shorts Rs in the high range, about 1 ohm as madder's
 XMsd s rng vss vss sg13_lv_nmos w=500e-6 l=0.13e-6 ng=50
 
 * wire loads until drawn, from madder's extraction: g 92 fF, tail 180 fF for ten units
