@@ -345,5 +345,5 @@ record or a document is in the wrong form.
        same plan (the iq bench: four 30 ns transients at 20 ps, each from its
        own operating point), and the iq post takes out the drift that the
        mismatch seeds leave in the IF's DC (design failure 27); CI with
-       madder_iq took CI_IQ s, its benches' seconds on the schematic in the
+       madder_iq took 977 s, its benches' seconds on the schematic in the
        design notes (The quadrature mixer, Bench times)

@@ -15,7 +15,8 @@
 #   power_mw, power_lo_mw
 #   iref_ua, i1_ua, i1_ratio, i1_split (Q over I), i1_lo_share, tail_min_v,
 #   out_cm_v, out_cm_lo_v, ifp_cm_v   operating point, high range unless named
-#   fol_C_S_min_ma, fol_min_ma        each follower's least current, both ranges
+#   fol_ip_min_ma to fol_qn_min_ma, fol_min_ma   each follower's least current, both ranges
+# The IF's slow drift is taken out before each DFT (detrend below).
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

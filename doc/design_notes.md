@@ -420,9 +420,14 @@ output, C_L w_LO = 11.3 mS gives 0.50 mA peak, which leaves 0.24 mA of a
 output (their output pole falls with their gm), so the iq bench finds 31.6 mV a
 side at tt and 0.36 mA of peak load current.  The bench's sink replica shows the
 same swing directly: the follower's current runs from 0.39 to 1.16 mA about
-its 0.74 mA mean in the high range, and its least over both ranges is 0.34 mA.  The least over the corners is 0.205 mA at ss_cold, and 0.203 mA over
-the crossings (ss, 1.08 V, -40 C, bcs).  The drains carry 88 mV a side of LO
-at tt (madder's about 98 mV, extracted).
+its 0.74 mA mean in the high range, and its least over both ranges is 0.34 mA.
+The least over the corners is 0.205 mA at ss_cold, and 0.203 mA over the
+crossings (ss, 1.08 V, -40 C, bcs).  The drains carry 88 mV a side of LO at tt,
+against 104 mV on madder's schematic (`signoff sim signoff/madder.toml mix
+--corner tt --schematic` at d69993c): the wire loads and device capacitance at
+each channel's drains do not halve with Cf.  Restoring the ripple with a smaller
+Cf (trials J and K below) moves along the same trade as RL, so Cf stays at
+0.46 pF.
 
 **IRR.** With A the Q over I gain ratio and theta the phase error, the image
 rejection is (1 + 2 A cos theta + A^2) / (1 - 2 A cos theta + A^2), about
@@ -475,8 +480,12 @@ ff_hot; Q is within 0.05 dB of I throughout, and the table gives I.
 | G | A, RL 1.07 times, Cf 0.47 pF, R2 11 kohm | 3.12 | 7.14 | -12.56 | 8.76 |
 | H | B, R2 16.5 kohm, Rs 30.5 ohm | 3.33 | 7.37 | -12.34 | 8.96 |
 | I, built | B, R2 13.7 kohm, Rs 29.4 ohm | 3.30 | 7.27 | -12.67 | 8.94 |
+| J | I, Cf 0.41 pF (drains' LO 93 mV at tt) | 3.40 | 7.28 | -12.96 | not run |
+| K | J, RL 1.05 times | 3.28 | 7.28 | -12.33 | not run |
 | madder, extracted | | 3.12 | 7.32 | -12.39 | 8.60 |
 
+Trials J and K ran after the CI run, on the built channel.  K's P1dB at ff_hot
+is 0.33 dB better than I's, but its gain is 0.38 dB lower at tt and ss_hot.
 More gain makes the high range compress earlier at its drains, which widens
 the headroom, but at ff_hot the low range also compresses at the drains, so RL
 trades the headroom at ss_cold against the low range's P1dB at ff_hot.  Rs buys
@@ -588,7 +597,33 @@ The crossings add no corner and no project row.
 
 ### Bench times
 
-TIMES_TABLE
+Each run's seconds on the schematic in the CI run at d69993c, read from its run
+folders by `tclsh meas/runs.tcl times`; mismatch samples add up.
+
+| bench | corner | CI at d69993c (s) |
+|---|---|---|
+| iq | ff_cold | 5 |
+| iq | ff_hot | 5 |
+| iq | ss_cold | 4 |
+| iq | ss_hot | 5 |
+| iq | tt | 5 |
+| iq | tt, samples | 95 (20 runs) |
+| noise | tt | 2 |
+| offset | tt, samples | 288 (20 runs) |
+| p1db | ff_cold | 38 |
+| p1db | ff_hot | 20 |
+| p1db | ss_cold | 36 |
+| p1db | ss_hot | 38 |
+| p1db | tt | 36 |
+
+madder_iq's sign-off took 95 s of that CI's 977 s (its spec check 79 s and its
+faults 10 s, eight runs at a time), and its runs add up to 578 s, or
+9.6 core-minutes.  On the extraction madder's p1db runs about 11 times its
+schematic time (247 s against 22.6 s at tt), and at that ratio madder_iq's runs
+would add up to about 106 core-minutes, half of it in the offset's 20 seeds of
+400 ns (an estimate).  Together with madder's 58 core-minutes that is about
+21 minutes of eight cores, so the drawn madder_iq's transient plan must be
+settled with the drawing, the offset's wait on the AC coupling first.
 
 ## Design failures: cause and fix
 
