@@ -6,8 +6,10 @@ IF.  A static range pin trades conversion gain for input compression headroom,
 and the IF offset is small enough, untrimmed, for a DC-coupled IF chain.  It is
 hand-written SPICE in five blocks on the kit's devices, drawn as one layout
 (361 x 180 um) in Magic, and every row is judged on that layout's extraction.
-A Verilog-A model (model/) is fitted to the extraction at every corner.  The
-datasheet is [doc/datasheet.md](doc/datasheet.md).
+A Verilog-A model (model/) is fitted to the extraction at every corner.  Its
+quadrature version, madder_iq, gives I and Q IFs from one RF input and is
+designed on the schematic so far (below).  The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -179,6 +181,11 @@ by both IRR rows at every corner.  Over 20 seeds at tt each seed's IRR lies
 between 44.5 and 70.9 dB (design notes, The quadrature mixer).  In the same CI
 run madder's own configurations ended SIGNOFF PASS with madder's table above
 unchanged to the last digit, and CI's wall time for all three was 977 s.
+
+Not run for madder_iq: anything on a drawing, which is not built; mismatch at
+any corner but tt; an LO with a quadrature error of its own (the IRR is the
+mixer's alone); the 24 crossings in CI (they ran once on the schematic outside
+it, every row met, design notes, The quadrature mixer).
 
 ## Use
 

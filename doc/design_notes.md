@@ -1065,4 +1065,6 @@ mirrors (Rset into Mref; Mc into Mp1, Mp2 into Mrs).  No start-up row applies
 either, because Rset feeds Mref straight from vdd, so the bias has a single
 operating point and no zero-current state (it is not self-biased).  The op
 bench, the mix bench's operating point and the p1db bench's settling check run
-at every corner and every crossing without a stall.
+at every corner and every crossing without a stall.  madder_iq is built of the
+same stages on the same bias, so the same holds for it; its iq and p1db benches
+ran at every corner and crossing without a stall.
