@@ -39,6 +39,11 @@ proc post_iq::cdiv {a b what} {
     }
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
+proc post_iq::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
 proc post_iq::cmul {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -76,50 +81,57 @@ proc post_iq::phasor {t x vg c f t0 t1} {
 proc post_iq::detrend {t x s0 t0 t1} {
     set span [expr {$t0 - $s0}]
     set n 11
+    set rows {}
+    set means {}
     for {set j 0} {$j < $n} {incr j} {
         set a [expr {$s0 + $j * ($t1 - $t0) / ($n - 1)}]
         set u [expr {($a + 0.5 * $span - $t0) / $span}]
-        set row [list 1.0 $u [expr {$u * $u + 1.0 / 12}]]
-        set m [dft::mean $t $x $a [expr {$a + $span}]]
-        for {set r 0} {$r < 3} {incr r} {
-            for {set k 0} {$k < 3} {incr k} {
-                set key $r,$k
-                if {![info exists ata($key)]} {set ata($key) 0.0}
-                set ata($key) [expr {$ata($key) + [lindex $row $r] * [lindex $row $k]}]
-            }
-            if {![info exists atb($r)]} {set atb($r) 0.0}
-            set atb($r) [expr {$atb($r) + [lindex $row $r] * $m}]
-        }
+        lappend rows [list 1.0 $u [expr {$u * $u + 1.0 / 12}]]
+        lappend means [dft::mean $t $x $a [expr {$a + $span}]]
     }
-    lassign [solve3 [array get ata] [array get atb]] c0 c1 c2
+
+    # least squares: the normal equations of c0 + c1 u + c2 (u^2 + 1/12)
+    set ata {}
+    set atb {}
+    foreach r {0 1 2} {
+        set line {}
+        foreach k {0 1 2} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $r] * [lindex $row $k]}]
+            }
+            lappend line $sum
+        }
+        lappend ata $line
+        set sum 0.0
+        foreach row $rows m $means {
+            set sum [expr {$sum + [lindex $row $r] * $m}]
+        }
+        lappend atb $sum
+    }
+    lassign [solve3 $ata $atb] c0 c1 c2
     return [lmap tc $t xc $x {
         set u [expr {($tc - $t0) / $span}]
         expr {$xc - ($c0 + $c1 * $u + $c2 * $u * $u)}
     }]
 }
 
-# Solve a 3 x 3 system by Cramer's rule; a and b are array lists keyed r,k and r.
-proc post_iq::solve3 {alist blist} {
-    array set a $alist
-    array set b $blist
+# Solve a 3 x 3 system m c = b (m a list of rows) by Cramer's rule.
+proc post_iq::solve3 {m b} {
     set det {{m} {
         expr {[lindex $m 0 0] * ([lindex $m 1 1] * [lindex $m 2 2] - [lindex $m 1 2] * [lindex $m 2 1])
             - [lindex $m 0 1] * ([lindex $m 1 0] * [lindex $m 2 2] - [lindex $m 1 2] * [lindex $m 2 0])
             + [lindex $m 0 2] * ([lindex $m 1 0] * [lindex $m 2 1] - [lindex $m 1 1] * [lindex $m 2 0])}
     }}
-    set m {}
-    for {set r 0} {$r < 3} {incr r} {
-        lappend m [list $a($r,0) $a($r,1) $a($r,2)]
-    }
     set d [apply $det $m]
     if {$d == 0} {
         error "drift fit: singular system"
     }
     set out {}
-    for {set k 0} {$k < 3} {incr k} {
+    foreach k {0 1 2} {
         set mk $m
-        for {set r 0} {$r < 3} {incr r} {
-            lset mk $r $k $b($r)
+        foreach r {0 1 2} {
+            lset mk $r $k [lindex $b $r]
         }
         lappend out [expr {[apply $det $mk] / $d}]
     }
@@ -161,13 +173,8 @@ proc post_iq::quadrature {wanted image range} {
     set err_deg [expr {$ph - $s * 90.0}]
     set err_db [meas::db20 [cabs $r] 1.0 "gain of Q over I, range $range"]
     set turn [list 0.0 [expr {-$s}]]
-    set sum_w [list [expr {[lindex [dict get $wanted i] 0] + [lindex [cmul [dict get $wanted q] $turn] 0]}] \
-        [expr {[lindex [dict get $wanted i] 1] + [lindex [cmul [dict get $wanted q] $turn] 1]}]]
-    set qm [cmul [dict get $image q] $turn]
-    set sum_m [list [expr {[lindex [dict get $image i] 0] + [lindex $qm 0]}] \
-        [expr {[lindex [dict get $image i] 1] + [lindex $qm 1]}]]
-    set aw [cabs $sum_w]
-    set am [cabs $sum_m]
+    set aw [cabs [cadd [dict get $wanted i] [cmul [dict get $wanted q] $turn]]]
+    set am [cabs [cadd [dict get $image i] [cmul [dict get $image q] $turn]]]
     if {!($am < $aw)} {
         error [format "range %s: the image comes out of the combination at %.4g, not below the wanted's %.4g" $range $am $aw]
     }
