@@ -36,6 +36,8 @@ Cqn cqn 0 1p
 
 * A follower carries its sink's current and its load's.  A replica of a sink with its
 * drain held at that output by a VCVS gives the sink's current without a device probe.
+* The replicas must follow madder_iq_buf's sinks (52 / 0.5 um a side), and the resistor
+* replicas below its RL and R2: a resized block needs them resized here too.
 Erip drip 0 ifip 0 1
 Erin drin 0 ifin 0 1
 Erqp drqp 0 ifqp 0 1
