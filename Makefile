@@ -1,5 +1,5 @@
 # madder-downmix: build, simulate and check.
-#   make layout  draw the mixer in Magic (build/layout/), print Magic's DRC count
+#   make layout  draw madder and madder_iq in Magic (build/layout/), print Magic's DRC counts
 #   make sim     the layout and the model, then the mix bench at the typical corner on the extraction
 #   make test    the tcltest suite of the Tcl measurement code
 #   make model   compile the behavioural model (build/model/madder.osdi)
@@ -28,12 +28,18 @@ tools:
 	@[ -f "$(MAGICRC)" ] || { echo "missing the kit's magicrc: $(MAGICRC)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "missing the klayout module in $(PYTHON_EXE)" >&2; exit 1; }
 
+# madder_iq is drawn in a folder of its own, because each Magic run names its generated
+# device cells from the same counter and saves them beside its top cell.
 layout: tools
-	rm -rf build/layout && mkdir -p build/layout
+	rm -rf build/layout && mkdir -p build/layout/iq
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/madder.tcl > magic.log 2>&1 < /dev/null; \
 	  rc=$$?; grep -E '^(madder|DRC)' magic.log; [ $$rc -eq 0 ]
 	$(PYTHON_EXE) layout/extblock.py build/layout/madder.gds
 	@grep -q '^DRC count: 0$$' build/layout/magic.log || { echo "Magic DRC is not clean (build/layout/magic.log)" >&2; exit 1; }
+	cd build/layout/iq && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/madder_iq.tcl > magic.log 2>&1 < /dev/null; \
+	  rc=$$?; grep -E '^(madder_iq|DRC)' magic.log; [ $$rc -eq 0 ]
+	$(PYTHON_EXE) layout/extblock.py build/layout/madder_iq.gds
+	@grep -q '^DRC count: 0$$' build/layout/iq/magic.log || { echo "Magic DRC is not clean (build/layout/iq/magic.log)" >&2; exit 1; }
 
 model: build/model/madder.osdi
 
@@ -52,11 +58,20 @@ bench: layout model
 test: tools
 	tclsh tests/all.tcl
 
+# The configurations run side by side, madder_layout on one core and the others on half of
+# the cores each, so that neither's longest runs wait for the other's.
+CORES := $(shell nproc)
+HALF := $(shell n=$$(( $(CORES) / 2 )); echo $$(( n > 0 ? n : 1 )))
+
 check: layout model test
-	@set -o pipefail; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  mkdir -p build; signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
-	done
+	@mkdir -p build; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); rm -f build/signoff-$$n.rc; \
+	  { signoff run $$c -j $$([ $$n = madder_layout ] && echo 1 || echo $(HALF)) \
+	      > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; } & \
+	done; wait; rc=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.log; \
+	  [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c failed" >&2; rc=1; }; \
+	done; exit $$rc
 	@echo "== open items: signoff/pending (unmet rows, and parts not built yet)"
 	@[ -f signoff/pending ] || { echo "missing signoff/pending" >&2; exit 1; }
 	@grep -v '^#' signoff/pending || echo "(none)"
@@ -110,13 +125,14 @@ build/model/pin_trans.csv: build/signoff/madder/spec/p1db/tt/post.log meas/p1db_
 	mkdir -p build/model
 	tclsh meas/p1db_points.tcl build/signoff/madder/spec/p1db/tt > $@.tmp && mv $@.tmp $@
 
-plots: build/model/pin.csv build/model/pin_trans.csv build/model/ifresp.csv $(VALUES) build/layout/madder.gds
+plots: build/model/pin.csv build/model/pin_trans.csv build/model/ifresp.csv $(VALUES) build/layout/madder.gds build/layout/madder_iq.gds
 	@[ -f $(IFRESP) ] || { echo "no $(IFRESP): run make ifresp first" >&2; exit 1; }
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot" >&2; exit 1; }
 	gnuplot -e "data='build/model/pin.csv'; trans='build/model/pin_trans.csv'; out='doc/plots/gain_pin.png'" doc/plots/gain_pin.gp
 	gnuplot -e "data='$(VALUES)'; out='doc/plots/corners.png'" doc/plots/corners.gp
 	gnuplot -e "data='build/model/ifresp.csv'; trans='$(IFRESP)'; out='doc/plots/if_response.png'" doc/plots/if_response.gp
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/madder.gds doc/plots/layout.png
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/madder_iq.gds doc/plots/layout_iq.png
 
 # The datasheet's per-corner tables: the rows of the last `signoff run signoff/madder.toml`,
 # and the mix bench on the extraction at each corner for power and the LO at the IF.

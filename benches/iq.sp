@@ -1,4 +1,4 @@
-madder_iq iq bench: each channel's gain in both ranges, the image, power and operating point
+madder_iq iq bench: each channel's gain in both ranges, the image, power, operating point and LO interface
 * -40 dBm from 50 ohm (EMF amplitude sqrt(8 x 50 x P) = 6.32 mV), the wanted at 1.9 GHz and
 * then the image at 1.7 GHz, high range (rng at vdd) then low range (vss), each of the four
 * its own transient from its own operating point: 10 ns to settle, then the post's two
@@ -8,6 +8,8 @@ madder_iq iq bench: each channel's gain in both ranges, the image, power and ope
 * phase, the operating point holds the Q pair fully steered, and the step that follows
 * takes the buffer's AC coupling tens of ns to forget.  After the delay the two forms are
 * the same wave.  rng through 1 kohm; 1 pF on each IF output.
+* Two more transients, high range at the wanted, for the LO interface: the Q LO 5% larger
+* (0.1575 V peak a side), then the Q LO at its own amplitude with its common mode at 0.97 V.
 .include $ROOT/design/madder_iq.spice
 Vdd vdd 0 {vdd}
 Vrf rfs 0 sin(0 6.32456m 1.9e9)
@@ -58,6 +60,7 @@ XRsetrep nset 0 0 rsil w=2e-6 l=81.4e-6 b=9
 
 .control
 let arf = sqrt(8*50*1e-7)
+let vrng_hi = @vdd[dc]
 save vdd ifip ifin ifqp ifqn xdut.g xdut.taili xdut.tailq xdut.outip xdut.outin xdut.outqp xdut.outqn
 + xdut.vbn i(vdd) i(vmip) i(vmin) i(vmqp) i(vmqn) i(erip) i(erin) i(erqp) i(erqn) nrl nr2 nset
 foreach rv 1 0
@@ -101,6 +104,24 @@ foreach rv 1 0
     let fqn = i(vmqn) - i(erqn)
     write iq_{$range}_{$tone}.raw vdd ifip ifin ifqp ifqn vg taili tailq outip outin outqp outqn idd i1i i1q iref fip fin fqp fqn
   end
+end
+
+* LO interface
+alter vrng dc = $&vrng_hi
+alter @vrf[sin] = [ 0 $&arf 1.9e9 ]
+foreach qv 1 0
+  if $qv = 1
+    alter @vloqp[sin] = [ 0.95 0.1575 1.8e9 138.889p ]
+    alter @vloqn[sin] = [ 0.95 -0.1575 1.8e9 138.889p ]
+    set run = qamp
+  else
+    alter @vloqp[sin] = [ 0.97 0.15 1.8e9 138.889p ]
+    alter @vloqn[sin] = [ 0.97 -0.15 1.8e9 138.889p ]
+    set run = qcm
+  end
+  tran 20p 30n 0 20p
+  let vg = v(xdut.g)
+  write iq_hi_w_{$run}.raw ifip ifin ifqp ifqn vg
 end
 .endc
 .end

@@ -4,11 +4,17 @@ madder_iq offset bench: each channel's untrimmed differential IF DC offset, high
 * that the operating point holds both pairs balanced.  rng through 1 kohm to vdd (high
 * range); 1 pF on each IF output.  Once the LO runs, each pair's mismatch steps its
 * outp - outn, and the step reaches the follower gates through the buffer's 2 MHz AC
-* coupling (2 pF, 39 kohm), as madder's.  400 ns at 20 ps as madder's: over 20 mismatch
-* samples at tt on the schematic the last two 10 ns windows differed by 0.014 mV at most,
-* against the post's 0.05 mV.  The post takes the mean of ifp - ifn over
-* the last 10 ns (18 LO periods) and checks the 10 ns before it.  Each channel's file goes
-* to its own folder (i, q) under madder's name and vectors, for madder's post.
+* coupling (2 pF, 39 kohm), as madder's, where it decays with about 84 ns.  We stop at
+* 200 ns and the post (extrapolate) takes the settled value of that decay from the means of
+* ifp - ifn over 80 to 120, 120 to 160 and 160 to 200 ns (72 LO periods each).  A step too
+* small to resolve gets the two-window check on the last 10 ns instead.  From 80 ns on the
+* decay is one exponential, 0.62 a window on every seed with a large step.  Over 20
+* mismatch samples at tt on the schematic (with its estimated wire loads) the 200 ns figures
+* were within 0.014 mV of a 1 us run's, seed by seed, the worst being a small step with a
+* faster part of the other sign.
+* The 400 ns run with the two-window check alone was up to 0.11 mV off, because 10 ns
+* windows hardly see a decay of 84 ns.  Each channel's file goes to its own folder (i, q)
+* under madder's name and vectors, for madder's post.
 .include $ROOT/design/madder_iq.spice
 Vdd vdd 0 {vdd}
 Rrf rf 0 50
@@ -30,7 +36,7 @@ Xdut vdd 0 rf loip loin loqp loqn rng ifip ifin ifqp ifqn madder_iq
 .control
 shell mkdir -p i q
 save ifip ifin ifqp ifqn
-tran 20p 400n 0 20p
+tran 20p 200n 0 20p
 foreach ch i q
   let ifp = v(if{$ch}p)
   let ifn = v(if{$ch}n)

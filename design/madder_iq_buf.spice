@@ -20,10 +20,4 @@ XMkpa ifp vbs vss vss sg13_lv_nmos w=28e-6 l=0.5e-6 ng=7
 XMkpb ifp vbs vss vss sg13_lv_nmos w=24e-6 l=0.5e-6 ng=6
 XMkna ifn vbs vss vss sg13_lv_nmos w=28e-6 l=0.5e-6 ng=7
 XMknb ifn vbs vss vss sg13_lv_nmos w=24e-6 l=0.5e-6 ng=6
-
-* wire loads until drawn, from madder's extraction: gp 30 fF
-XCw1 gp vss cparasitic c=25f
-XCw2 gn vss cparasitic c=25f
-XCw3 ifp vss cparasitic c=20f
-XCw4 ifn vss cparasitic c=20f
 .ends madder_iq_buf

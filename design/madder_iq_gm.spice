@@ -16,11 +16,4 @@ XM1q tailq g s vss sg13_lv_nmos w=30e-6 l=0.3e-6 ng=8 m=5
 XRs s vss vss rsil w=10e-6 l=42.4e-6
 * shorts Rs in the high range, about 1 ohm as madder's
 XMsd s rng vss vss sg13_lv_nmos w=500e-6 l=0.13e-6 ng=50
-
-* wire loads until drawn, from madder's extraction: g 92 fF, tail 180 fF for ten units
-XCw1 g vss cparasitic c=90f
-XCw2 taili vss cparasitic c=100f
-XCw3 tailq vss cparasitic c=100f
-XCw4 s vss cparasitic c=20f
-XCw5 rf vss cparasitic c=70f
 .ends madder_iq_gm

@@ -14,10 +14,4 @@ XR2n outn xn vss rsil w=0.5e-6 l=1000e-6
 * half of madder's switch: Ron under 1% of R2 at ss_cold
 XMsp xp rng vdd vdd sg13_lv_pmos w=32e-6 l=0.13e-6 ng=4
 XMsn xn rng vdd vdd sg13_lv_pmos w=32e-6 l=0.13e-6 ng=4
-
-* wire loads until drawn, from madder's extraction: outp 83 fF
-XCw1 outp vss cparasitic c=60f
-XCw2 outn vss cparasitic c=60f
-XCw3 xp vss cparasitic c=10f
-XCw4 xn vss cparasitic c=10f
 .ends madder_iq_load

@@ -5,8 +5,4 @@ XMswpa outp lop tail vss sg13_lv_nmos w=45e-6 l=0.13e-6 ng=9
 XMswpb outp lop tail vss sg13_lv_nmos w=45e-6 l=0.13e-6 ng=9
 XMswna outn lon tail vss sg13_lv_nmos w=45e-6 l=0.13e-6 ng=9
 XMswnb outn lon tail vss sg13_lv_nmos w=45e-6 l=0.13e-6 ng=9
-
-* wire loads until drawn
-XCw1 lop vss cparasitic c=10f
-XCw2 lon vss cparasitic c=10f
 .ends madder_iq_pair

@@ -16,6 +16,16 @@
 #   iref_ua, i1_ua, i1_ratio, i1_split (Q over I), i1_lo_share, tail_min_v,
 #   out_cm_v, out_cm_lo_v, ifp_cm_v   operating point, high range unless named
 #   fol_ip_min_ma to fol_qn_min_ma, fol_min_ma   each follower's least current, both ranges
+#   lo_amp_i_db_pct, lo_amp_q_db_pct   each channel's gain change with the Q LO 5 %
+#                        larger (iq_hi_w_qamp.raw), in dB per percent
+#   lo_cm_i_db, lo_cm_q_db, lo_cm_phase_deg   each channel's gain change and the
+#                        change of Q's angle against I with the Q LO's common mode
+#                        20 mV higher (iq_hi_w_qcm.raw)
+# Both LO runs are the high range at the wanted, against iq_hi_w.raw.
+#
+# As  tclsh meas/post_iq.tcl mismatch  it reads iq_hi_w.raw and iq_hi_m.raw
+# alone, with time, ifip, ifin, ifqp, ifqn and vg, and prints gain_err_db,
+# phase_err_deg and irr_db of the high range (the mm bench, one a seed).
 # The IF's slow drift is taken out before each DFT (detrend below).
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -27,6 +37,9 @@ namespace eval post_iq {
     variable vectors {time ifip ifin ifqp ifqn vg vdd idd taili tailq outip outin outqp outqn
         i1i i1q iref fip fin fqp fqn}
     variable tones {w 1.9e9 m 1.7e9}
+    # the mismatch mode's files and the LO runs hold these alone
+    variable short_vectors {time ifip ifin ifqp ifqn vg}
+    variable lo_amp_pct 5.0
 }
 
 # Complex helpers on {re im} pairs.
@@ -157,6 +170,31 @@ proc post_iq::channels {data name f} {
     return $out
 }
 
+# One run's file, every vector in names checked, and both channels:
+# {data channels}.
+proc post_iq::read_run {dir file name f names} {
+    set data [meas::load $dir $file]
+    foreach v $names {
+        raw::vector $data $v
+    }
+    return [list $data [channels $data $name $f]]
+}
+
+# Each channel's gain change (dB) from the nominal run's channels to a
+# changed run's, and the change of Q's angle against I (degrees, within 180).
+proc post_iq::lo_change {nominal changed what} {
+    set out {}
+    foreach c {i q} {
+        lappend out [meas::db20 [cabs [dict get $changed $c]] [cabs [dict get $nominal $c]] \
+            "gain of channel $c, $what over nominal"]
+    }
+    set r0 [cdiv [dict get $nominal q] [dict get $nominal i] "Q over I, nominal"]
+    set r1 [cdiv [dict get $changed q] [dict get $changed i] "Q over I, $what"]
+    set turn [cdiv $r1 $r0 "Q over I, $what over nominal"]
+    lappend out [expr {[carg $turn] * 180.0 / acos(-1.0)}]
+    return $out
+}
+
 # Quadrature of one range from the wanted's and the image's channels.  The
 # wanted fixes the sign s of Q's quarter turn against I; the combination
 # I + Q exp(-j s pi/2) then adds the wanted and cancels the image.  Returns
@@ -185,13 +223,12 @@ proc post_iq::quadrature {wanted image range} {
 proc post_iq::run {dir} {
     variable vectors
     variable tones
+    variable short_vectors
+    variable lo_amp_pct
     foreach r {hi lo} {
         foreach {tone f} $tones {
-            set d($r,$tone) [meas::load $dir iq_${r}_$tone.raw]
-            foreach v $vectors {
-                raw::vector $d($r,$tone) $v
-            }
-            set h($r,$tone) [channels $d($r,$tone) "range $r, tone $tone" $f]
+            lassign [read_run $dir iq_${r}_$tone.raw "range $r, tone $tone" $f $vectors] \
+                d($r,$tone) h($r,$tone)
         }
     }
 
@@ -264,9 +301,38 @@ proc post_iq::run {dir} {
         lappend least $m
     }
     lappend out fol_min_ma [tcl::mathfunc::min {*}$least]
+
+    # LO interface, high range at the wanted
+    foreach run {qamp qcm} {
+        lassign [read_run $dir iq_hi_w_$run.raw "range hi, tone w, $run" [dict get $tones w] \
+            $short_vectors] - h($run)
+    }
+    lassign [lo_change $h(hi,w) $h(qamp) "Q LO $lo_amp_pct % larger"] di dq
+    lappend out lo_amp_i_db_pct [expr {$di / $lo_amp_pct}] lo_amp_q_db_pct [expr {$dq / $lo_amp_pct}]
+    lassign [lo_change $h(hi,w) $h(qcm) "Q LO common mode higher"] di dq turn
+    lappend out lo_cm_i_db $di lo_cm_q_db $dq lo_cm_phase_deg $turn
     return $out
 }
 
+# The mm bench's seed: the high range's quadrature alone.
+proc post_iq::mismatch {dir} {
+    variable tones
+    variable short_vectors
+    foreach {tone f} $tones {
+        lassign [read_run $dir iq_hi_$tone.raw "range hi, tone $tone" $f $short_vectors] - h($tone)
+    }
+    lassign [quadrature $h(w) $h(m) hi] err_db err_deg irr
+    return [list gain_err_db $err_db phase_err_deg $err_deg irr_db $irr]
+}
+
+proc post_iq::main {dir mode} {
+    switch -- $mode {
+        "" {return [run $dir]}
+        mismatch {return [mismatch $dir]}
+    }
+    error "unknown mode '$mode': give none, or mismatch"
+}
+
 if {[meas::is_main [info script]]} {
-    meas::main post_iq {post_iq::run [meas::rundir]}
+    meas::main post_iq {post_iq::main [meas::rundir] [join $::argv]}
 }

@@ -32,6 +32,15 @@ proc offset_file {path vos} {
     gen::tran $path $t [list v(ifp) [lmap a $c b $h {expr {$a + $b}}] v(ifn) [lmap a $c b $h {expr {$a - $b}}]]
 }
 
+# Offset file of madder_iq's length: vos under a step decaying with 84 ns.
+proc decay_file {path vos step} {
+    set t [gen::grid 0 200e-9 10e-12]
+    set pi [expr {acos(-1.0)}]
+    set h [lmap tc $t {expr {0.5 * ($vos + $step * exp(-$tc / 84e-9)) + 5e-3 * sin(2 * $pi * 1.8e9 * $tc)}}]
+    set c [gen::wave $t {{0.7 0} {0.01 1.8e9}}]
+    gen::tran $path $t [list v(ifp) [lmap a $c b $h {expr {$a + $b}}] v(ifn) [lmap a $c b $h {expr {$a - $b}}]]
+}
+
 # Both channels' sweeps: I crosses at -9.4 dBm (low) and -12.25 dBm (high),
 # Q one step later in each range, at -8.4 and -11.25 dBm.
 proc channels {d} {
@@ -67,6 +76,17 @@ test channels-1.3 {post_offset on both channels, signs kept} -body {
     list $rc [lsort [dict keys $f]] [near [dict get $f vos_mv_i] 3.0 1e-3] [near [dict get $f vos_mv_q] -12.0 1e-3]
 } -result {0 {vos_mv_i vos_mv_q} 1 1}
 
+test channels-1.4 {post_offset extrapolate on both channels: the argument passes, each channel's path logged} -body {
+    set e [outdir channels_offset_decay]
+    decay_file $e/i/offset.raw 3e-3 -2e-3
+    decay_file $e/q/offset.raw -1e-3 0.0
+    lassign [run_post post_channels.tcl $e post_offset extrapolate] rc so se
+    set f [figures $so]
+    list $rc [near [dict get $f vos_mv_i] 3.0 1e-3] [near [dict get $f vos_mv_q] -1.0 1e-4] \
+        [llength [lsearch -all [split $so \n] {offset (i): extrapolated *}]] \
+        [llength [lsearch -all [split $so \n] {offset (q): two-window check*}]]
+} -result {0 1 1 1 1}
+
 test channels-2.1 {a missing channel folder fails} -body {
     set e [outdir channels_noq]
     sweep $e/i lo {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 1.7 1.3 0.8 0.2 -0.5 -1.2}
@@ -91,9 +111,17 @@ test channels-2.3 {a missing offset file in one channel fails} -body {
 } -result {1 1}
 
 test channels-2.4 {arguments to a post that takes none fail} -body {
-    lassign [run_post post_channels.tcl $d post_offset lo] rc so se
+    lassign [run_post post_channels.tcl $d post_mix lo] rc so se
     list $rc $se
-} -result {1 {post_channels: post_offset takes no arguments (got: lo)}}
+} -result {1 {post_channels: post_mix takes no arguments (got: lo)}}
+
+test channels-2.6 {post_offset with an argument other than extrapolate fails} -body {
+    set e [outdir channels_offset_arg]
+    offset_file $e/i/offset.raw 3e-3
+    offset_file $e/q/offset.raw 1e-3
+    lassign [run_post post_channels.tcl $e post_offset lo] rc so se
+    list $rc $so $se
+} -result {1 {} {post_channels: channel i: unknown argument 'lo': give none or extrapolate}}
 
 test channels-2.5 {an unknown or missing post name fails} -body {
     lassign [run_post post_channels.tcl $d post_none] rc1 so1 se1

@@ -119,9 +119,10 @@ for {set i 0} {$i <= 1500} {incr i} {
 }
 
 # One file.  opts: step, grow (relative growth of Q's IF per second), drop (a
-# vector left out), idd_sign.
+# vector left out), only (the vectors kept, all when empty), idd_sign, name
+# (the file's, in place of iq_RANGE_TONE.raw).
 proc iq_file {dir range tone set args} {
-    set o [dict merge {step 9e-12 grow 0.0 drift 0.0 drop "" idd_sign 1} $args]
+    set o [dict merge {step 9e-12 grow 0.0 drift 0.0 drop "" only "" idd_sign 1 name ""} $args]
     set t $::grids([dict get $o step])
     set pi $::pi
     set f [dict get {w 1.9e9 m 1.7e9} $tone]
@@ -183,12 +184,36 @@ proc iq_file {dir range tone set args} {
     foreach {n v} [list v(vdd) $vdd v(ifip) $ifip v(ifin) $ifin v(ifqp) $ifqp v(ifqn) $ifqn \
             vg $vg taili $taili tailq $tailq outip $outip outin $outin outqp $outqp outqn $outqn \
             idd $idd i1i $i1i i1q $i1q iref $iref fip $fip fin $fin fqp $fqp fqn $fqn] {
-        if {$n ne [dict get $o drop]} {lappend vecs $n $v}
+        if {$n eq [dict get $o drop]} continue
+        if {[llength [dict get $o only]] && $n ni [dict get $o only]} continue
+        lappend vecs $n $v
     }
-    gen::tran [file join $dir iq_${range}_$tone.raw] $t $vecs
+    set name [dict get $o name]
+    if {$name eq ""} {set name iq_${range}_$tone.raw}
+    gen::tran [file join $dir $name] $t $vecs
 }
 
-# All eight files; changes is a dict range -> {key value ...} over the ranges'
+# The vectors of the LO runs and of the mm bench
+set short {v(ifip) v(ifin) v(ifqp) v(ifqn) vg}
+
+# The LO runs, high range at the wanted: the I gain's step (dB), Q over I's
+# (dB) and the phase error's (degrees).  The Q LO 5 % larger moves I by
+# -0.01 dB and Q by +0.2 dB; its common mode 20 mV higher moves I by +0.02 dB,
+# Q by -0.53 dB and Q's angle against I by 0.72 degrees.
+set lo_runs {
+    qamp {gain -0.01 q_db 0.21 err 0.0}
+    qcm {gain 0.02 q_db -0.55 err 0.72}
+}
+
+# A range's settings with one LO run's steps added
+proc lo_set {set steps} {
+    dict for {k v} $steps {
+        dict set set $k [expr {[dict get $set $k] + $v}]
+    }
+    return $set
+}
+
+# All six files; changes is a dict range -> {key value ...} over the ranges'
 # settings.
 proc iq_set {dir {changes {}} args} {
     foreach r {hi lo} {
@@ -197,6 +222,10 @@ proc iq_set {dir {changes {}} args} {
         foreach tone {w m} {
             iq_file $dir $r $tone $s {*}$args
         }
+        set settings($r) $s
+    }
+    foreach {run steps} $::lo_runs {
+        iq_file $dir hi w [lo_set $settings(hi) $steps] name iq_hi_w_$run.raw only $::short {*}$args
     }
 }
 
@@ -216,7 +245,7 @@ iq_set $coarse {} step 20e-12
 
 test iq-5.1 {end to end: every figure, and nothing on stderr} -body {
     list $rc $se [lsort [dict keys $base]]
-} -result {0 {} {fol_in_min_ma fol_ip_min_ma fol_min_ma fol_qn_min_ma fol_qp_min_ma gain_err_db gain_err_lo_db gain_hi_i_db gain_hi_q_db gain_lo_i_db gain_lo_q_db i1_lo_share i1_ratio i1_split i1_ua ifp_cm_v iref_ua irr_db irr_lo_db out_cm_lo_v out_cm_v phase_err_deg phase_err_lo_deg power_lo_mw power_mw step_i_db step_q_db tail_min_v}}
+} -result {0 {} {fol_in_min_ma fol_ip_min_ma fol_min_ma fol_qn_min_ma fol_qp_min_ma gain_err_db gain_err_lo_db gain_hi_i_db gain_hi_q_db gain_lo_i_db gain_lo_q_db i1_lo_share i1_ratio i1_split i1_ua ifp_cm_v iref_ua irr_db irr_lo_db lo_amp_i_db_pct lo_amp_q_db_pct lo_cm_i_db lo_cm_phase_deg lo_cm_q_db out_cm_lo_v out_cm_v phase_err_deg phase_err_lo_deg power_lo_mw power_mw step_i_db step_q_db tail_min_v}}
 
 test iq-5.2 {end to end: the errors put in come out, and the IRR is the closed form's} -body {
     # The gate tone's DFT on this grid holds about 5e-4 of error, which the
@@ -355,5 +384,131 @@ test iq-8.1 {a DC step decaying through the AC coupling: the plain DFT would not
     list [expr {abs(20 * log10($a / $b)) > 0.05}] $rc $se [expr {$worst < 0.002}] \
         [expr {abs([dict get $f phase_err_deg] - [dict get $base phase_err_deg]) < 0.005}]
 } -result {1 0 {} 1 1}
+
+
+test iq-9.1 {LO change from known phasors: each channel's gain step and Q's turn against I, a common turn left out} -body {
+    lassign [phasors 2.5 0.2 91.5] w
+    set common 11.0
+    set c [dict create \
+        i [post_iq::cmul [dict get $w i] [polar [expr {pow(10.0, -0.01 / 20.0)}] $common]] \
+        q [post_iq::cmul [dict get $w q] [polar [expr {pow(10.0, 0.2 / 20.0)}] [expr {$common + 0.72}]]]]
+    lassign [post_iq::lo_change $w $c "test"] di dq turn
+    list [near $di -0.01 1e-9] [near $dq 0.2 1e-9] [near $turn 0.72 1e-9]
+} -result {1 1 1}
+
+test iq-9.2 {LO change across the half turn: Q over I from 179.6 to -179.7 degrees is +0.7, and back -0.7} -body {
+    set a [dict create i {1.0 0.0} q [polar 1.0 179.6]]
+    set b [dict create i {1.0 0.0} q [polar 1.0 -179.7]]
+    list [near [lindex [post_iq::lo_change $a $b up] 2] 0.7 1e-9] \
+        [near [lindex [post_iq::lo_change $b $a down] 2] -0.7 1e-9]
+} -result {1 1}
+
+test iq-9.3 {LO change with no I tone in the changed run is an error} -body {
+    lassign [phasors 2.5 0.2 91.5] w
+    post_iq::lo_change $w [dict create i {0.0 0.0} q [dict get $w q]] "Q LO 5 % larger"
+} -returnCodes error -result {zero numerator in gain of channel i, Q LO 5 % larger over nominal (no tone found)}
+
+test iq-9.4 {end to end: the LO runs' steps come out, the amplitude's per percent of its 5 % step} -body {
+    set r {}
+    foreach {n want} {lo_amp_i_db_pct -0.002 lo_amp_q_db_pct 0.04 lo_cm_i_db 0.02 lo_cm_q_db -0.53
+            lo_cm_phase_deg 0.72} {
+        if {![near [dict get $base $n] $want 1e-4]} {
+            lappend r "$n = [dict get $base $n], wanted $want"
+        }
+    }
+    set r
+} -result {}
+
+test iq-9.5 {end to end: the LO figures do not depend on the quadrature's sign} -body {
+    set e [outdir iq_lo_lag]
+    iq_set $e {hi {sign -1} lo {sign -1}}
+    lassign [run_post post_iq.tcl $e] rc2 so2 se2
+    set f [figures $so2]
+    set r [list $rc2]
+    foreach n {lo_amp_i_db_pct lo_amp_q_db_pct lo_cm_i_db lo_cm_q_db lo_cm_phase_deg} {
+        if {![near [dict get $f $n] [dict get $base $n] 1e-6]} {
+            lappend r "$n = [dict get $f $n], wanted [dict get $base $n]"
+        }
+    }
+    set r
+} -result {0}
+
+test iq-9.6 {end to end: either LO run missing fails, and nothing is printed} -body {
+    set r {}
+    foreach run {qamp qcm} {
+        set e [coarse_copy iq_no$run]
+        file delete $e/iq_hi_w_$run.raw
+        lassign [run_post post_iq.tcl $e] rc2 so2 se2
+        lappend r $rc2 $so2 [string match "post_iq: raw file missing:*iq_hi_w_$run.raw" $se2]
+    }
+    set r
+} -result {1 {} 1 1 {} 1}
+
+test iq-9.7 {end to end: an LO run without the gate's voltage fails} -body {
+    set e [coarse_copy iq_lo_novg]
+    iq_file $e hi w [lo_set [dict get $ranges hi] [dict get $lo_runs qcm]] step 20e-12 \
+        name iq_hi_w_qcm.raw only $short drop vg
+    lassign [run_post post_iq.tcl $e] rc2 so2 se2
+    list $rc2 [string match {post_iq: vector 'vg' missing in *iq_hi_w_qcm.raw*} $se2]
+} -result {1 1}
+
+test iq-9.8 {end to end: Q's IF growing in the amplitude run fails 'not settled'} -body {
+    set e [coarse_copy iq_lo_grow]
+    iq_file $e hi w [lo_set [dict get $ranges hi] [dict get $lo_runs qamp]] step 20e-12 \
+        name iq_hi_w_qamp.raw only $short grow 1e6
+    lassign [run_post post_iq.tcl $e] rc2 so2 se2
+    list $rc2 [string match {post_iq: not settled: gain of channel q, range hi, tone w, qamp *} $se2]
+} -result {1 1}
+
+# The mm bench's output: the high range's two files, with its vectors alone
+proc mm_set {dir args} {
+    foreach tone {w m} {
+        iq_file $dir hi $tone [dict get $::ranges hi] only $::short {*}$args
+    }
+}
+
+test iq-10.1 {mismatch mode: exactly the high range's three figures, as the full post prints them} -body {
+    set e [outdir iq_mm]
+    mm_set $e
+    lassign [run_post post_iq.tcl $e mismatch] rc2 so2 se2
+    set f [figures $so2]
+    set same [lmap n {gain_err_db phase_err_deg irr_db} {expr {[dict get $f $n] eq [dict get $base $n]}}]
+    list $rc2 $se2 $same [lsort [dict keys $f]]
+} -result {0 {} {1 1 1} {gain_err_db irr_db phase_err_deg}}
+
+test iq-10.2 {mismatch mode: the errors put in come out on the uniform grid} -body {
+    set e [outdir iq_mm_coarse]
+    mm_set $e step 20e-12
+    lassign [run_post post_iq.tcl $e mismatch] rc2 so2 se2
+    set f [figures $so2]
+    set r [list $rc2]
+    foreach {n want} [list gain_err_db 0.2 phase_err_deg 1.5 irr_db [irr_closed 0.2 1.5]] {
+        if {![near [dict get $f $n] $want 1e-3]} {
+            lappend r "$n = [dict get $f $n], wanted $want"
+        }
+    }
+    set r
+} -result {0}
+
+test iq-10.3 {mismatch mode: no image file fails} -body {
+    set e [outdir iq_mm_noimage]
+    mm_set $e step 20e-12
+    file delete $e/iq_hi_m.raw
+    lassign [run_post post_iq.tcl $e mismatch] rc2 so2 se2
+    list $rc2 $so2 [string match {post_iq: raw file missing:*iq_hi_m.raw} $se2]
+} -result {1 {} 1}
+
+test iq-10.4 {mismatch mode: a wanted tone without ifqp fails} -body {
+    set e [outdir iq_mm_noifqp]
+    mm_set $e step 20e-12
+    iq_file $e hi w [dict get $ranges hi] step 20e-12 only $short drop v(ifqp)
+    lassign [run_post post_iq.tcl $e mismatch] rc2 so2 se2
+    list $rc2 [string match {post_iq: vector 'ifqp' missing in *iq_hi_w.raw*} $se2]
+} -result {1 1}
+
+test iq-10.5 {an unknown mode fails before reading anything} -body {
+    lassign [run_post post_iq.tcl $d lo] rc2 so2 se2
+    list $rc2 $so2 $se2
+} -result {1 {} {post_iq: unknown mode 'lo': give none, or mismatch}}
 
 cleanupTests

@@ -1,11 +1,10 @@
-# The drawn mixer in the kit's layer colours, rendered into layout.png by make plots (usage: layout.py GDS PNG).
+# A drawn cell in the kit's layer colours, rendered by make plots (usage: layout.py GDS PNG); the top cell is named as the GDS.
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-TOP = "madder"
 WIDTH = 900
 SCALE_UM = 50
 
@@ -35,11 +34,12 @@ def main(gds, png):
         print(f"layout.py: {gds} is missing or empty", file=sys.stderr)
         return 1
 
+    name = os.path.splitext(os.path.basename(gds))[0]
     layout = db.Layout()
     layout.read(gds)
-    top = layout.cell(TOP)
+    top = layout.cell(name)
     if top is None or top.bbox().empty():
-        print(f"layout.py: no drawn cell {TOP} in {gds}", file=sys.stderr)
+        print(f"layout.py: no drawn cell {name} in {gds}", file=sys.stderr)
         return 1
     box = top.dbbox()
 
@@ -72,7 +72,7 @@ def main(gds, png):
     caption = lay.Annotation()
     caption.p1 = caption.p2 = db.DPoint(box.left + 1.4 * SCALE_UM, y)
     caption.style = lay.Annotation.StyleLine
-    caption.fmt = f"{TOP}, {box.width():g} x {box.height():g} um"
+    caption.fmt = f"{name}, {box.width():g} x {box.height():g} um"
     view.insert_annotation(caption)
 
     target = db.DBox(box.left - margin, box.bottom - 3 * margin, box.right + margin, box.top + margin)

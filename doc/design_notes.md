@@ -8,7 +8,7 @@ stands in the README and the datasheet.  The circuit and its layout have not
 changed since commit 98083f7, and the layout's figures below were first taken
 from its CI run.  The benches' transient plan changed since (The transient
 plan), which moved the circuit's figures by 0.03 dB or less.  The quadrature
-mixer madder_iq, on the schematic so far, has its own section below.
+mixer madder_iq, drawn and extracted, has its own section below.
 
 ## Layout
 
@@ -368,7 +368,7 @@ The stretch row op_i1_ratio leaves its 9 to 11 band at the two hot fast crossing
 with worst-case passives, 11.30 at 1.08 V and 11.02 at 1.32 V (extracted), with
 the gain held there (design failure 21).
 
-## The quadrature mixer (madder_iq, schematic)
+## The quadrature mixer (madder_iq)
 
 madder_iq gives I and Q IFs from one RF input.  The input, the bias and the RF
 current are madder's: one Cc and Rb on one gate g, one madder_bias (the same
@@ -377,16 +377,114 @@ tailq, sharing the gate and the switched degeneration at their common source.
 Each channel then has its own pair, load and buffer at half the current and
 about twice the impedance (madder_iq_pair, madder_iq_load and madder_iq_buf, one
 instance a channel).  The new blocks are files of their own, so madder's files
-and figures do not move.  Until madder_iq is drawn, each new block carries
-estimated wire loads taken from madder's extraction (The layout), scaled to the
-channel: 100 fF on each tail, 90 fF on g, 60 fF on each drain, 25 fF on each
-follower gate.
+and figures do not move.  It is drawn by layout/madder_iq.tcl, and every row is
+judged on its extraction.  Before the drawing each new block carried estimated
+wire loads taken from madder's extraction, scaled to the channel (100 fF on
+each tail, 90 fF on g, 60 fF on each drain, 25 fF on each follower gate); the
+subsections on sizes, budgets, trials and mismatch on the schematic below were
+made with those loads.
 
 Every madder_iq bench drives the I LO exactly as madder's benches drive theirs,
 and the Q LO as the same wave a quarter LO period (138.889 ps) later, written as
-a SIN delay rather than as a -90 degree phase (design failure 26).  The figures
-below are from `signoff run signoff/madder_iq.toml` of the CI run named under
-Results in the README, on the schematic, unless a run is named.
+a SIN delay rather than as a -90 degree phase (design failure 26).  "The
+extracted CI run" below is `signoff run signoff/madder_iq.toml` of the CI run
+named under Results in the README; "the schematic CI run" is the one at
+d69993c, before the drawing.
+
+### Layout
+
+layout/madder_iq.tcl draws madder_iq in Magic from the kit's generators, 582 x
+220 um, in three parts side by side: the I channel, the centre and the Q
+channel, joined across 12 um channels.  The channel is drawn once as a cell of
+its own (madder_iq_ch) and placed twice, Q as drawn and I mirrored left to
+right, so the two channels are mirror images about the vertical axis through
+Mref, which is the centre of M1's row.  layout/draw.tcl holds the helpers that
+both scripts share (points, rectangles, vias, a generator device, labels); no
+region code is shared, and madder's GDS before and after the split gives an
+empty XOR (34 layers, no shape).
+
+| part | size (um) | contents |
+|---|---|---|
+| centre | 200 x 220 | M1's row as madder's (pitch 7.2 um, a dummy at each end) in the order I Q I Q Q, Mref, I I Q Q I, which puts both channels' centroids on Mref; Msd, Rs and the bias leg (Msdr, Rr, Cb, Mc, Mp1 and Mp2, Mrs, Cs) as in madder's region A; Cc above the bias leg, centred over the row, with rf from the top edge; Rset as madder's eleven segments, on the right |
+| channel, pair side | 100 x 220 | the pair as one row (dummy, swpa, swna, swnb, swpb, dummy) with the tail in from the centre at the row's height; lop and lon from the bottom edge, 34.7 um of Metal3 each, mirror images about the pair's centre; Cfp and Cfn beside the risers to the buffer; Msp and Msn in one NWell |
+| channel, buffer side | 67 x 220 | madder's region C with the followers (two fingers a half) and sinks (seven and six fingers a half) resized |
+| channel, resistors | across both sides | RLp and RLn as one 158.4 um strip each, R2p and R2n as six strips of 165.57 um each, stacked R2p, RLp, RLn, R2n between poly dummies; outp and outn rise to them up the channel's inner edge |
+
+The tails are two Metal3 bands over the drain pads.  Left of Mref the lower
+band is taili and the upper tailq; right of Mref the other way, and they cross
+over Mref (taili on Metal4).  A unit whose tail is the lower band on its side
+has its via on its drain pad, and the others rise to the upper band on Metal2,
+so each tail has two units on vias and three on risers, and each leaves the
+centre on the lower band at the same height.  g rises on Metal4 between the
+third and fourth units, crossing each band once, to Cc's top plate.  rng and vbs
+run on Metal4 along the bottom to both channels.  Each LO line runs only inside
+its own channel, so none passes over the other channel's drains or gates, and
+the mirror makes loip and loqp (and loin and loqn) the same length.
+
+R2's six strips a side hold 993.4 um, 0.66% short of the schematic's 1000 um,
+to make up for the five extra strips' contact heads (9 ohm each at 0.5 um, from
+the kit's rsil model): ngspice at tt gives 13481 ohm for the six strips against
+13480 ohm for the schematic's one body (a scratch deck, not committed).  RL is
+one body, as drawn.  Latch-up and wells follow madder: a ptap row under every
+NMOS row and along vss, an ntap in each NWell.
+
+`make layout` prints Magic's DRC count for madder_iq (0), and in the extracted
+CI run the sign-off's drc and lvs of madder_iq.toml pass.  Every port, and the
+probed nets g, taili, tailq, vbn, vbs, outip, outin, outqp, outqn, gip, gin,
+gqp and gqn, is labelled in the top cell.
+
+### Wiring capacitance, I against Q
+
+Each I and Q pair of nets, read from the extracted netlist by meas/captable.tcl
+(the sum of every wiring capacitor on the net, a capacitor between the two nets
+counted for both; devices not included).  Printed by `tclsh meas/captable.tcl
+build/extracted/madder_iq.spice` after `signoff extract signoff/madder_iq.toml`,
+on the layout of the extracted CI run:
+
+| pair | I net | I (fF) | Q net | Q (fF) | difference (%) |
+|---|---|---:|---|---:|---:|
+| taili/tailq | taili | 110.13 | tailq | 110.95 | 0.7 |
+| outip/outqp | outip | 89.15 | outqp | 89.15 | 0.0 |
+| outin/outqn | outin | 84.69 | outqn | 84.69 | 0.0 |
+| loip/loqp | loip | 16.31 | loqp | 16.31 | 0.0 |
+| loin/loqn | loin | 14.51 | loqn | 14.51 | 0.0 |
+| gip/gqp | gip | 27.17 | gqp | 27.17 | 0.0 |
+| gin/gqn | gin | 27.50 | gqn | 27.50 | 0.0 |
+| ifip/ifqp | ifip | 35.01 | ifqp | 35.01 | 0.0 |
+| ifin/ifqn | ifin | 37.01 | ifqn | 37.01 | 0.0 |
+
+The largest difference is 0.7%, on the tails, whose bands are the only wiring
+that is not a mirror image: taili's Metal4 crossing over Mref and tailq's
+Metal3 drop beside it differ, and the Q risers on the left pass under a
+different stretch of band than the I risers on the right.  Every channel net
+is the same to the last digit, because the channel is one cell placed twice.
+No line is over 2%, so nothing was mended.
+
+### Estimated loads against the extraction
+
+The wire loads that the schematic carried before the drawing, against the
+extraction's wiring capacitance on the same nets (the same run as the table
+above):
+
+| net | estimate (fF) | extracted (fF) |
+|---|---|---|
+| g | 90 | 95.4 |
+| taili, tailq | 100 | 110.1, 111.0 |
+| s | 20 | 299.9 |
+| rf | 70 | 75.7 |
+| outip, outin (each channel's drains) | 60 | 89.2, 84.7 |
+| xp, xn | 10 | 18.2, 20.0 |
+| loip, loin | 10 | 16.3, 14.5 |
+| gip, gin | 25 | 27.2, 27.5 |
+| ifip, ifin | 20 | 35.0, 37.0 |
+
+g and the tails came within 10% of the estimates.  The drains carry about 27 fF
+more than estimated, which is most of the extraction's cost in gain, and
+s carries 300 fF instead of 20 fF because the drawing keeps madder's s plate
+under the row (madder's extraction has the same plate); s is shorted by Msd in
+the high range, and in the low range Rs and 300 fF make a pole near 18 GHz.
+With these loads the headroom at ss_cold is HEADROOM, over its 3 dB row, so the
+channel was not re-centred and no trial was added.
 
 ### Sizes
 
