@@ -1,7 +1,8 @@
 # iq_corners.tcl: the datasheet's per-corner table of madder_iq
 #   tclsh meas/iq_corners.tcl SPECDIR CORNER...
 # SPECDIR is the spec/ folder of a `signoff run signoff/madder_iq.toml`; its
-# iq/CORNER/post.log and p1db/CORNER/post.log give each corner's figures.
+# iq/CORNER/post.log and p1db/CORNER/post.log give each corner's figures, and the
+# iq bench's LO interface runs a second table.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -41,6 +42,28 @@ if {[catch {
             set args {}
             foreach k $keys {
                 lappend args [need [set $d] $k $src]
+            }
+            lappend v [format $fmt {*}$args]
+        }
+        puts "| $c | [join $v { | }] |"
+    }
+
+    # the LO interface: the Q LO 5% larger, then its common mode 20 mV higher
+    puts ""
+    puts "| corner | Q LO 5% larger: I / Q (dB per %) | Q LO common mode +20 mV: I / Q (dB) | Q's phase against I (deg) |"
+    puts "|---|---|---|---|"
+    foreach c $corners {
+        set iq [file join $spec iq $c post.log]
+        set a [meas::figures $iq]
+        set v {}
+        foreach {keys fmt} {
+            {lo_amp_i_db_pct lo_amp_q_db_pct} "%+.4f / %+.4f"
+            {lo_cm_i_db lo_cm_q_db} "%+.3f / %+.3f"
+            {lo_cm_phase_deg} "%+.3f"
+        } {
+            set args {}
+            foreach k $keys {
+                lappend args [need $a $k $iq]
             }
             lappend v [format $fmt {*}$args]
         }

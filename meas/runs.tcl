@@ -1,5 +1,6 @@
 # Bench times and row figures of signoff runs, as Markdown tables for the design notes.
 #   tclsh meas/runs.tcl times DIR ...      seconds of each bench run, by bench and corner
+#   tclsh meas/runs.tcl order DIR ...      every bench run on one time line, by its start
 #   tclsh meas/runs.tcl figures OLD NEW [BENCH.FIGURE ...]
 #       each printed figure (or those named) by bench and corner in both runs,
 #       mismatch samples left out
@@ -19,6 +20,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # A run's time is from its deck (or a command bench's command line) to its last log;
 # mismatch samples add up.
 proc run_seconds {dir} {
+    lassign [run_span $dir] start end
+    return [expr {$end - $start}]
+}
+
+# {start end} of a run, in the clock's seconds
+proc run_span {dir} {
     set start ""
     foreach first {run.sp command.log.cmd} {
         set path [file join $dir $first]
@@ -40,7 +47,50 @@ proc run_seconds {dir} {
     if {$end == 0} {
         error "$dir: no log, so the run did not finish"
     }
-    return [expr {$end - $start}]
+    return [list $start $end]
+}
+
+# Every bench run of the given run folders on one time line, from the earliest start:
+# the order in which they ran.  A bench's mismatch samples make one line.
+proc order {args} {
+    set spans {}
+    foreach arg $args {
+        lassign [run_arg $arg] label top
+        set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
+            [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
+        if {![llength $decks]} {
+            error "$top: no bench runs under spec/"
+        }
+        foreach deck $decks {
+            set run [file dirname $deck]
+            set bench [file tail [file dirname $run]]
+            set corner [file tail $run]
+            if {[regexp {^(.+)_sample_\d+$} $corner -> corner]} {
+                set corner "$corner, samples"
+            }
+            lassign [run_span $run] start end
+            set key [list $label $bench $corner]
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] s0 e0 n
+                dict set spans $key [list [expr {min($s0, $start)}] [expr {max($e0, $end)}] [incr n]]
+            } else {
+                dict set spans $key [list $start $end 1]
+            }
+        }
+    }
+    set t0 [tcl::mathfunc::min {*}[lmap v [dict values $spans] {lindex $v 0}]]
+    set rows {}
+    dict for {key v} $spans {
+        lassign $v start end n
+        lappend rows [list [expr {$start - $t0}] [expr {$end - $t0}] $n {*}$key]
+    }
+    puts "| start (s) | end (s) | run | bench | corner |"
+    puts "|---|---|---|---|---|"
+    foreach r [lsort -integer -index 0 [lsort -integer -index 1 $rows]] {
+        lassign $r start end n label bench corner
+        set what [expr {$n > 1 ? "$corner ($n runs)" : $corner}]
+        puts "| $start | $end | $label | $bench | $what |"
+    }
 }
 
 proc times {args} {
@@ -138,6 +188,7 @@ if {[info script] eq $::argv0} {
     lassign $argv mode
     switch -- $mode {
         times { times {*}[lrange $argv 1 end] }
+        order { order {*}[lrange $argv 1 end] }
         figures {
             if {[llength $argv] < 3} {
                 puts stderr "usage: tclsh meas/runs.tcl figures OLD NEW \[BENCH.FIGURE ...\]"
@@ -146,7 +197,7 @@ if {[info script] eq $::argv0} {
             figures [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
         }
         default {
-            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | figures OLD NEW"
+            puts stderr "usage: tclsh meas/runs.tcl times DIR ... | order DIR ... | figures OLD NEW"
             exit 2
         }
     }

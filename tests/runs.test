@@ -49,6 +49,26 @@ test runs-1.4 {a command bench runs from its command line to command.log} -body 
     run_seconds $dir
 } -result 124
 
+test runs-1.5 {two runs on one time line, by start, samples as one line} -body {
+    bench_run $d/f/one p1db ss_cold 300
+    bench_run $d/f/two offset tt_sample_1 50
+    bench_run $d/f/two offset tt_sample_2 60
+    file mtime $d/f/two/spec/offset/tt_sample_1/run.sp 1000010
+    file mtime $d/f/two/spec/offset/tt_sample_2/run.sp 1000070
+    file mtime $d/f/two/spec/offset/tt_sample_2/run.log 1000130
+    file mtime $d/f/two/spec/offset/tt_sample_2/post.log 1000130
+    order a=$d/f/one b=$d/f/two
+} -output "| start (s) | end (s) | run | bench | corner |
+|---|---|---|---|---|
+| 0 | 300 | a | p1db | ss_cold |
+| 10 | 130 | b | offset | tt, samples (2 runs) |
+"
+
+test runs-1.6 {an unfinished run in the time line is an error} -body {
+    bench_run $d/g p1db tt 5 {}
+    order $d/g
+} -returnCodes error -match glob -result {*did not finish}
+
 test runs-2.1 {figures of two runs, the named ones, with the difference} -body {
     figure_log $d/old mix tt post.log {{gain_hi_db = 8.6433} {step_db = 6.3198}}
     figure_log $d/new mix tt post.log {{gain_hi_db = 8.6522} {step_db = 6.3288}}
