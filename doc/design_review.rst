@@ -7,10 +7,12 @@ R1 to R8 come from the review of the plan, R9 to R15 from the review of the
 first circuit, R16 to R20 from the review of the plan for the layout and the
 model (madder-downmix: design review of the plan, its three tables), S1 is
 case 1 of the second review of the plan, R21 to R26 come from the review of
-the drawn mixer and its model, and Q1 to Q5 from the review of the plan for
-the quadrature mixer.  Figures name their run.  "CI run"
-means the ``signoff run`` of ``make check`` whose table stands in the README,
-where every row is judged on the extracted layout; "schematic sweep" means
+the drawn mixer and its model, Q1 to Q5 from the review of the plan for
+the quadrature mixer, R29 to R33 from the review of the quadrature schematic
+and D1 to D4 from the review of the plan to draw it.  Figures name their run.
+"CI run" means the ``signoff run`` of ``make check`` whose table stands in the
+README (``.ci/run`` on a clean clone at commit 14f9331), where every row is
+judged on the extracted layout, madder_iq's included; "schematic sweep" means
 ``signoff sim build/crossings.toml mix op p1db --schematic`` over the five
 locked corners and the 24 crossings (design notes, Crossings).
 
@@ -286,14 +288,17 @@ record or a document is in the wrong form.
      - I Q Q I I, Mref, I I Q Q I: three I and two Q on each side, a current
        ratio of 1.5 (IRR about 14 dB, hand estimate)
      - high
-     - Five and five with both centroids on Mref.  The schematic holds five
-       and five (madder_iq_gm); the drawn order comes with the quadrature
-       mixer's layout
-     - the planted fault m1_six_four (one unit on the other tail, six against
-       four, a schematic patch) is caught by both IRR rows at every corner in
-       the CI run, the high range's IRR falling to 15.8 to 18.1 dB and the
-       low range's to 16.0 to 38.8 dB (38.8 dB at ff_hot); not yet built: the
-       drawn order, its LVS and the fault's layout half (signoff/pending)
+     - Five and five with both centroids on Mref: madder_iq_gm holds five and
+       five, and layout/madder_iq.tcl draws the row I Q I Q Q, Mref,
+       I I Q Q I
+     - LVS of the drawn madder_iq against its schematic (madder_iq.toml's
+       lvs, passed in the CI run), so the drawn order holds the schematic's
+       five and five.  The planted fault m1_six_four (one unit on the other
+       tail, six against four, in the schematic and the layout script alike)
+       is caught in the CI run by the high range's IRR row at every corner
+       (16.05 to 18.38 dB) and by the low range's at four (16.27 dB at
+       ss_cold), not at ff_hot, where that IRR stays 42.76 dB; its layout
+       half alone (m1_six_four_layout) is caught by LVS
    * - Q2
      - A compression term on the drain voltage also moves the small-signal
        gain, because the drains carry the LO ripple at every level
@@ -313,10 +318,9 @@ record or a document is in the wrong form.
      - Sinks near 0.7 mA, the drains' ripple as in madder, and each
        follower's least current printed at every corner.  The sinks are 13
        units of Mrs, 0.74 mA at tt
-     - madder_iq's power rows in the CI run, on the schematic: 7.19 mW (high
+     - madder_iq's power rows in the CI run, extracted: 7.20 mW (high
        range) and 6.58 mW (low range) at tt; the printed row op_follower,
-       each follower's least current, 0.205 mA (ss_cold) to 0.422 mA
-       (ff_cold).  The follower's swing measured C_L w_LO v_LO at 31.6 mV a
+       each follower's least current, 0.203 mA (ss_cold) to 0.420 mA.  The follower's swing measured C_L w_LO v_LO at 31.6 mV a
        side (0.36 mA at tt, iq bench), once C_L w_LO rather than twice, and
        the smaller followers pass less of the drains' 88 mV of LO than
        madder's 44 mV a side (design notes, The quadrature mixer)
@@ -328,9 +332,10 @@ record or a document is in the wrong form.
      - Rows on the gain error (0.25 dB) and phase error (2 degrees), mean
        plus and minus three sigma over 20 seeds, each seed's IRR printed
      - rows gain_error and phase_error of madder_iq in the CI run, on the
-       schematic: -0.073 to 0.108 dB and -0.224 to 0.364 degrees; each seed's
-       IRR is printed by the iq bench, 44.5 to 70.9 dB, and tabled with the
-       seed's errors in the design notes (The quadrature mixer, Mismatch)
+       extracted netlist: -0.111 to 0.084 dB and -0.396 to 0.283 degrees;
+       each seed's IRR is printed by the mm bench, 46.7 to 67.1 dB, and
+       tabled with the seed's errors in the design notes (The quadrature
+       mixer, Mismatch)
    * - Q5
      - The settling rule of the quadrature plan and the new seeds do not fit
        CI's time
@@ -344,6 +349,128 @@ record or a document is in the wrong form.
        design notes (The transient plan).  madder_iq's benches follow the
        same plan (the iq bench: four 30 ns transients at 20 ps, each from its
        own operating point), and the iq post takes out the drift that the
-       mismatch seeds leave in the IF's DC (design failure 27); CI with
-       madder_iq took 977 s, its benches' seconds on the schematic in the
-       design notes (The quadrature mixer, Bench times)
+       mismatch seeds leave in the IF's DC (design failure 27).  With
+       madder_iq drawn and extracted CI took 1508 s (R31, D3)
+   * - R29
+     - Each channel's gain follows its LO amplitude, so the I and Q LOs'
+       amplitude balance sets the IRR as much as the mismatch does
+     - the Q LO 5% larger than the I LO: Q's gain 0.039 dB per percent at tt
+       on the schematic, IRR 38.8 dB
+     - medium
+     - The tolerance is stated in the datasheet from the transistors at every
+       corner; the balance is the LO generator's to hold, or the pairs
+       switched harder, with the margins (not in this design yet)
+     - the iq bench's transient with the Q LO 5% larger, printed rows
+       lo_amp_i and lo_amp_q at every corner in the CI run (extracted): I
+       -0.0008 to +0.0006 dB per percent, Q +0.0221 (ss_cold) to +0.0412
+       (ff_hot); Q misses its 0.034 stretch limit at tt, ss_hot, ff_cold
+       and ff_hot and is listed in signoff/pending (lo_interface:lo_amp_q);
+       the datasheet's per-corner table
+   * - R30
+     - Once drawn, the channels' capacitance balance sets a phase error that
+       no mismatch seed shows
+     - 2% between the I and Q tails would cost about 0.2 degrees (hand
+       estimate from madder's extraction)
+     - medium
+     - The channel drawn once and placed twice, mirrored about M1's row,
+       both centroids on Mref, LO lines mirror images; meas/captable.tcl
+       prints each I and Q pair of nets' wiring capacitance (tcltest cases in
+       tests/captable.test)
+     - the capacitance table in the design notes (Wiring capacitance, I
+       against Q): every channel net equal to the last digit, the tails 0.7%
+       apart (110.13 against 110.95 fF); the IRR rows without mismatch in the
+       CI run, 69.9 dB (ff_hot) or more in the high range and 71.4 dB
+       (ss_hot) or more in the low, over the 50 dB expected
+   * - R31
+     - The drawn madder_iq's transient plan does not fit the specification's
+       30 minutes
+     - madder_iq's runs estimated at about 106 core-minutes on the
+       extraction, half of them the offset's 20 seeds of 400 ns
+     - high
+     - The offset runs 200 ns and takes the settled value of one exponential
+       from three window means where the decay is resolved (D4); the mismatch
+       rows run their own two-transient deck (benches/iq_mm.sp)
+     - CI wall time 1508 s (25.1 minutes) in the CI run, within 30 minutes
+       and 8 s over the 25-minute aim; madder_iq's runs 61 to 70
+       core-minutes; each bench's seconds and order in the design notes
+       (The quadrature mixer, Bench times)
+   * - R32
+     - madder_iq's headroom at ss_cold may not survive the extraction
+     - 3.28 dB on the schematic with estimated wire loads, against 3 dB;
+       madder lost 0.44 dB from schematic to extraction
+     - high
+     - Compared the extraction's capacitance with the estimated loads before
+       the extracted runs (g 95 against 90 fF, tails 110 and 111 against
+       100 fF, drains 89 and 85 against 60 fF); the headroom held, so no
+       re-centring
+     - headroom rows in the CI run: 3.144 dB (I) and 3.127 dB (Q) at ss_cold;
+       the extracted crossings: least 3.13 dB at ss, 1.08 V, -40 C, wcs
+       (design notes, Estimated loads against the extraction, Crossings)
+   * - R33
+     - At ff_hot the ON switch is at its triode edge on the LO crest, so an I
+       to Q difference in the LO's common mode sets the IRR
+     - the Q LO's common mode 20 mV above the I LO's: Q's gain -0.53 dB and
+       its phase +0.72 degrees at ff_hot on the schematic, IRR 30.2 dB
+     - medium
+     - The tolerance is stated in the datasheet per corner; more room above
+       the triode edge or a lower LO common mode comes with the margins (not
+       in this design yet)
+     - printed rows lo_cm_i, lo_cm_q and lo_cm_phase at every corner in the
+       CI run (extracted): at ff_hot Q -0.531 dB and +0.753 degrees, I
+       +0.012 dB; elsewhere Q within 0.043 dB and 0.213 degrees; Q misses
+       its 0.17 dB stretch limit at ff_hot, listed in signoff/pending
+       (lo_interface:lo_cm_q).  Extracted crossings: 0.53 to 0.60 dB and
+       0.75 to 1.35 degrees at ff, 1.08 V, 85 C
+   * - D1
+     - Once drawn, a schematic-only fault patch no longer reaches the rows
+     - m1_six_four patching design/madder_iq_gm.spice alone: every row
+       simulates the extraction of the unpatched layout, so the fault check
+       fails
+     - high
+     - m1_six_four changes the schematic and layout/madder_iq.tcl in one
+       patch, build = "make layout" on both entries; m1_six_four_layout
+       changes the layout script alone
+     - madder_iq.toml's faults in the CI run: m1_six_four caught by the IRR
+       rows (Q1's figures), m1_six_four_layout caught by LVS (XM1i W=180
+       against 150 um)
+   * - D2
+     - Reusing madder's bias drawing would redraw madder
+     - a bias procedure cut out of layout/madder.tcl moves madder's lines
+       under its three fault patches and risks its 0.12 dB headroom margin
+     - high
+     - layout/draw.tcl holds only the geometry-free helpers (points,
+       rectangles, vias, a generator device, labels), sourced by both
+       scripts; madder_iq's bias leg is drawn in its own script
+     - madder's GDS at 14f9331 against the one drawn at 8f96f2d, before the
+       split: XOR empty (34 layers, no shape; a scratch KLayout script, not
+       committed); madder's faults check in the CI run, all caught,
+       with its three patches regenerated for the moved line numbers; madder's
+       table the same to the last digit
+   * - D3
+     - The CI estimate pooled cores across configurations run one after
+       another
+     - CI about 1640 s with madder_iq's p1db corners starting after the iq
+       runs (estimate)
+     - medium
+     - ``make check`` runs the configurations side by side (madder_layout
+       with one job, the others with half the cores each); madder_iq.toml's
+       rows name the longest benches first; ``tclsh meas/runs.tcl order``
+       prints the runs on one time line (tcltest runs-1.5, runs-1.6)
+     - CI wall time 1508 s; the measured order in the design notes (The
+       quadrature mixer, Bench times): madder_iq's p1db corners start
+       within 34 s, and madder's spec check, 1127 s, is the critical path
+   * - D4
+     - Extrapolating the offset's settled value from three window means is
+       ill-conditioned when the decay is small
+     - madder's offset sample 1's means -1.2872, -1.2813 and -1.2760 mV:
+       0.3 uV on the middle mean moves the result from -1.229 to -1.255 mV
+       or divides by zero
+     - medium
+     - Extrapolate only where the second difference is at least 40 times the
+       windows' residue (1e-4 mV) and the ratio lies between 0 and 1;
+       otherwise the two-window check; a correction over four last steps is
+       an error
+     - tcltest cases offset-1.1 to 3.3 (a known exponential, a run already
+       settled, a tiny step, a decay that does not settle, garbled input);
+       in the CI run 37 of madder_iq's 40 offset channels extrapolated and
+       three took the two-window check

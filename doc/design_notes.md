@@ -3,8 +3,10 @@
 The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
 every row judged on the layout's capacitance extraction at the five locked
 corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
-`.ci/run` on a clean clone at commit 205671e (2026-12-25), whose table
-stands in the README and the datasheet.  The circuit and its layout have not
+`.ci/run` on a clean clone at commit 205671e (2026-12-25).  The CI run at
+commit 14f9331, whose table stands in the README and the datasheet, gave
+madder's table the same to the last digit, with madder's runs sharing the
+machine with madder_iq's (madder_iq's Bench times).  The circuit and its layout have not
 changed since commit 98083f7, and the layout's figures below were first taken
 from its CI run.  The benches' transient plan changed since (The transient
 plan), which moved the circuit's figures by 0.03 dB or less.  The quadrature
@@ -159,7 +161,13 @@ tt, where the row is judged.  iip3 then runs in 100 s instead of 290 s.
 The offset's sample 1 moved 0.054 mV from 10 ps to 20 ps, while 20 and 25 ps
 agreed, because that sample is still drifting at 400 ns (10 ns means of -1.2872,
 -1.2813 and -1.2760 mV at 380, 390 and 400 ns at 10 ps, a time constant near
-95 ns): the residual depends on the start-up, not on the step's accuracy.  Over
+95 ns): the residual depends on the start-up, not on the step's accuracy.  Fitting
+one exponential to three equally spaced window means of madder's offset samples
+at tt (a scratch run, not committed, with madder_iq's extrapolation) put a
+sample still drifting at 400 ns up to about 0.11 mV from its settled value,
+with a decay near 84 ns.  madder's offset bench keeps its 400 ns and its
+two-window check, so its row's figures carry that error, about 0.5% of the
+20 mV limit; it is a known limitation, not a miss.  Over
 the 20 samples at tt the 20 ps plan gave mean less and plus three sigma of -4.1330
 and 4.2040 mV against -4.1511 and 4.2410 mV (`signoff sim signoff/madder.toml
 offset --corner tt`, 2026-12-25, against the CI run at 688ad85).
@@ -400,8 +408,9 @@ its own (madder_iq_ch) and placed twice, Q as drawn and I mirrored left to
 right, so the two channels are mirror images about the vertical axis through
 Mref, which is the centre of M1's row.  layout/draw.tcl holds the helpers that
 both scripts share (points, rectangles, vias, a generator device, labels); no
-region code is shared, and madder's GDS before and after the split gives an
-empty XOR (34 layers, no shape).
+region code is shared, and madder's GDS gives an empty XOR (34 layers, no
+shape) against the one drawn at 8f96f2d, before the split (`make layout` at
+both commits, compared by a scratch KLayout script, not committed).
 
 | part | size (um) | contents |
 |---|---|---|
@@ -479,12 +488,13 @@ above):
 | ifip, ifin | 20 | 35.0, 37.0 |
 
 g and the tails came within 10% of the estimates.  The drains carry about 27 fF
-more than estimated, which is most of the extraction's cost in gain, and
+more than estimated, next to each channel's 0.46 pF Cf, and
 s carries 300 fF instead of 20 fF because the drawing keeps madder's s plate
 under the row (madder's extraction has the same plate); s is shorted by Msd in
 the high range, and in the low range Rs and 300 fF make a pole near 18 GHz.
-With these loads the headroom at ss_cold is HEADROOM, over its 3 dB row, so the
-channel was not re-centred and no trial was added.
+With these loads the headroom at ss_cold is 3.14 dB (I) and 3.13 dB (Q) in the
+extracted CI run, over its 3 dB row, so the channel was not re-centred and no
+trial was added.
 
 ### Sizes
 
@@ -594,6 +604,53 @@ against 0.18 dB) and leaves the low range's P1dB 1.33 dB over its row.
 
 ### Per corner
 
+On the extraction, without mismatch, from the extracted CI run (the datasheet's
+table, printed by meas/iq_corners.tcl from its iq and p1db benches):
+
+| corner | gain high I / Q (dB) | step I / Q (dB) | P1dB low I / Q (dBm) | headroom I / Q (dB) | gain error (dB) | phase error (deg) | IRR high / low (dB) | power high / low (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.13 / 9.12 | 6.14 / 6.14 | -9.27 / -9.32 | 5.46 / 5.44 | -0.002 | -0.018 | 73.6 / 74.8 | 7.20 / 6.58 |
+| ss_cold | 9.03 / 9.03 | 5.57 / 5.57 | -10.76 / -10.78 | 3.14 / 3.13 | -0.003 | -0.022 | 72.4 / 71.8 | 4.70 / 4.37 |
+| ss_hot | 6.63 / 6.63 | 5.07 / 5.06 | -9.70 / -9.75 | 4.19 / 4.16 | -0.003 | -0.019 | 71.7 / 71.4 | 4.93 / 4.51 |
+| ff_cold | 11.36 / 11.36 | 7.15 / 7.15 | -8.89 / -8.92 | 6.65 / 6.64 | -0.001 | -0.014 | 77.5 / 80.1 | 10.77 / 9.88 |
+| ff_hot | 6.19 / 6.19 | 5.04 / 5.04 | -12.95 / -13.00 | 6.79 / 6.77 | -0.001 | -0.025 | 69.9 / 71.9 | 6.37 / 5.75 |
+
+The extraction raises the gain by 0.02 to 0.09 dB, narrows the step by
+0.14 to 0.17 dB, lowers the low range's P1dB by 0.28 to 0.38 dB and the
+headroom by 0.11 to 0.26 dB; the least headroom is 3.14 dB (I) and 3.13 dB
+(Q) at ss_cold.  The IRR without mismatch falls from 82 dB or more to 69.9 dB
+or more: the channels now differ by 0.001 to 0.003 dB and 0.014 to 0.025
+degrees, and the tails, 0.7% apart (Wiring capacitance, I against Q), are the
+one pair of nets that is not a mirror image; no run isolated their share.
+Every IRR is over 50 dB, so none is traced further.  Why the gain rises was
+not traced: the extracted netlist carries RL, R2 and Rg at their drawn sizes
+(read in it), so the difference lies in the devices' extracted diffusions or
+the wiring, and no run separated the two.  The least follower
+current is 0.203 mA at ss_cold, the least tail voltage 0.344 V at ss_cold and
+the lower channel's common mode 0.703 V at ff_hot.  The noise figure estimate
+at tt is 7.85 dB (I) and 7.83 dB (Q).
+
+The LO interface (design review R29 and R33), the same run, high range, wanted
+tone: each channel's gain change for the Q LO 5% larger than the I LO, per
+percent, and for the Q LO's common mode 20 mV above the I LO's:
+
+| corner | Q LO 5% larger: I / Q (dB per %) | Q LO common mode +20 mV: I / Q (dB) | Q's phase against I (deg) |
+|---|---|---|---|
+| tt | -0.0006 / +0.0393 | -0.001 / +0.000 | +0.149 |
+| ss_cold | -0.0008 / +0.0221 | -0.002 / +0.043 | +0.213 |
+| ss_hot | -0.0005 / +0.0359 | -0.001 / +0.002 | +0.209 |
+| ff_cold | -0.0006 / +0.0407 | -0.001 / +0.000 | +0.094 |
+| ff_hot | +0.0006 / +0.0412 | +0.012 / -0.531 | +0.753 |
+
+Against the stretch rows' 0.034 dB per percent, 0.17 dB and 1.1 degrees (each
+error alone at 40 dB IRR), the amplitude row misses at tt, ss_hot, ff_cold and
+ff_hot, and the common mode row misses on Q's gain at ff_hot, as on the
+schematic; both stay in signoff/pending.  The I channel barely moves: its LO
+is untouched, and the shared gate sees the Q pair's change only through the
+tails.
+
+On the schematic, with the estimated loads, from the schematic CI run:
+
 | corner | gain high I / Q (dB) | step I / Q (dB) | P1dB low I / Q (dBm) | headroom I / Q (dB) | IRR high / low (dB) | power (mW) | least follower current (mA) | drains (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 9.06 / 9.06 | 6.29 / 6.29 | -8.89 / -8.92 | 5.70 / 5.69 | 87.6 / 94.5 | 7.19 | 0.336 | 0.833 |
@@ -611,8 +668,48 @@ noise into half the conversion current.
 
 ### Mismatch
 
-The gain and phase error rows run the iq bench over 20 seeds at tt (the high
-range's figures are judged).  Each seed:
+On the extraction the gain and phase error rows run the mm bench (the high
+range's wanted and image, two 30 ns transients a seed) over 20 seeds at tt on
+the extracted netlist, and the offset rows the offset bench over the same
+seeds.  Each seed, from the extracted CI run (the extracted netlist numbers its
+devices in another order than the schematic, so a seed draws other values and
+the two tables are not seed for seed):
+
+| seed | gain error (dB) | phase error (deg) | IRR (dB) | offset I (mV) | offset Q (mV) |
+|---|---|---|---|---|---|
+| 1 | -0.0122 | -0.064 | 63.2 | +2.246 | -0.681 |
+| 2 | -0.0720 | -0.231 | 47.4 | +0.365 | -0.320 |
+| 3 | -0.0775 | -0.252 | 46.7 | -1.141 | +1.939 |
+| 4 | -0.0359 | -0.150 | 53.6 | -2.732 | +0.338 |
+| 5 | -0.0575 | -0.266 | 49.1 | +0.562 | -1.422 |
+| 6 | -0.0144 | -0.018 | 59.7 | +1.742 | -1.221 |
+| 7 | +0.0086 | +0.040 | 63.0 | -1.052 | +0.983 |
+| 8 | +0.0271 | +0.071 | 55.7 | +0.388 | +1.553 |
+| 9 | -0.0126 | -0.069 | 61.8 | +2.187 | -1.625 |
+| 10 | -0.0112 | -0.001 | 63.0 | -0.913 | +0.239 |
+| 11 | +0.0027 | +0.008 | 66.2 | -0.832 | +0.863 |
+| 12 | -0.0264 | -0.111 | 55.6 | +2.826 | +0.305 |
+| 13 | +0.0323 | +0.085 | 54.4 | +1.247 | -0.872 |
+| 14 | -0.0220 | -0.072 | 55.6 | +0.683 | -0.168 |
+| 15 | +0.0068 | -0.009 | 66.3 | -1.504 | -0.968 |
+| 16 | -0.0507 | -0.195 | 50.6 | -0.644 | +2.108 |
+| 17 | +0.0089 | -0.043 | 64.0 | -1.833 | +0.192 |
+| 18 | +0.0334 | +0.118 | 54.1 | -0.066 | +0.015 |
+| 19 | -0.0077 | -0.015 | 67.1 | +0.094 | +0.777 |
+| 20 | +0.0163 | +0.045 | 58.9 | -0.235 | -0.300 |
+
+Mean plus and minus three sigma: gain error -0.111 to 0.084 dB (sigma
+0.033 dB), phase error -0.396 to 0.283 degrees (sigma 0.113 degrees), against
+0.25 dB and 2 degrees; offset I -4.33 to 4.47 mV (sigma 1.47 mV) and Q -3.11
+to 3.29 mV (sigma 1.07 mV), against 20 mV.  The seeds' IRR runs from 46.7 to
+67.1 dB.  The sigmas are within a 20-seed estimate's spread (about 16%) of the
+schematic's but for the offset's Q (1.07 against 2.20 mV), which is the other
+draw: the hand figure is about 1.7 mV a channel.  The offset took the settled
+value by extrapolation on 37 of the 40 channels and the two-window check on
+the other three (The offset's wait, below).
+
+On the schematic, from the schematic CI run, the iq bench over 20 seeds at tt
+(the high range's figures are judged).  Each seed:
 
 | seed | gain error (dB) | phase error (deg) | IRR (dB) | I1 split, Q over I |
 |---|---|---|---|---|
@@ -691,11 +788,137 @@ ss_cold, the IRR 82.3 dB at ss_cold.  The least follower current, a printed
 row, is 0.203 mA at ss, 1.08 V, -40 C, bcs, against 0.205 mA at ss_cold.  The
 high range's lowest P1dB is -20.4 dBm at ff, 1.08 V, 85 C, wcs, 3.6 dB above the
 p1db bench's first step.  Power reaches 13.4 mW at ff, 1.32 V, -40 C, bcs.
+
+On the extraction the crossings ran once more outside CI, from the same kind of
+scratch configuration (its benches iq and p1db and their rows, written by a
+scratch script from signoff/madder_iq.toml, not committed), at commit 9d795ca,
+with the table printed by meas/iq_corners.tcl from the run's folder:
+
+    signoff sim build/crossings_iq.toml iq p1db -j 5 \
+        --corner x_tt_108_m40_wcs,...,x_ff_132_85_bcs --out RUN
+    tclsh meas/iq_corners.tcl RUN/spec x_tt_108_m40_wcs ... x_ff_132_85_bcs
+
+| crossing | gain high I / Q (dB) | step I / Q (dB) | P1dB low I / Q (dBm) | headroom I / Q (dB) | gain error (dB) | phase error (deg) | IRR high / low (dB) | power high / low (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, -40 C, wcs | 9.44 / 9.44 | 5.94 / 5.94 | -10.56 / -10.59 | 4.57 / 4.56 | -0.002 | -0.021 | 73.9 / 73.2 | 5.44 / 5.01 |
+| tt, 1.08 V, -40 C, bcs | 7.92 / 7.92 | 5.49 / 5.49 | -10.78 / -10.82 | 4.49 / 4.47 | -0.001 | -0.008 | 78.2 / 76.2 | 6.76 / 6.25 |
+| tt, 1.08 V, 85 C, wcs | 7.86 / 7.86 | 5.73 / 5.73 | -10.87 / -10.90 | 6.19 / 6.18 | -0.003 | -0.028 | 70.1 / 70.2 | 4.60 / 4.15 |
+| tt, 1.08 V, 85 C, bcs | 6.72 / 6.71 | 5.29 / 5.29 | -10.69 / -10.74 | 5.71 / 5.69 | -0.002 | -0.019 | 72.5 / 73.0 | 5.64 / 5.12 |
+| tt, 1.32 V, -40 C, wcs | 10.96 / 10.96 | 6.81 / 6.81 | -8.79 / -8.82 | 5.30 / 5.29 | -0.001 | -0.015 | 75.7 / 76.5 | 9.62 / 8.90 |
+| tt, 1.32 V, -40 C, bcs | 9.34 / 9.34 | 6.35 / 6.35 | -9.09 / -9.16 | 5.27 / 5.23 | -0.000 | -0.007 | 82.2 / 82.1 | 11.96 / 11.09 |
+| tt, 1.32 V, 85 C, wcs | 9.39 / 9.39 | 6.53 / 6.53 | -8.28 / -8.32 | 6.23 / 6.21 | -0.003 | -0.023 | 73.0 / 72.5 | 7.75 / 7.02 |
+| tt, 1.32 V, 85 C, bcs | 8.11 / 8.11 | 6.06 / 6.06 | -8.18 / -8.25 | 5.85 / 5.81 | -0.002 | -0.018 | 75.4 / 76.1 | 9.51 / 8.67 |
+| ss, 1.08 V, -40 C, wcs | 9.03 / 9.03 | 5.57 / 5.57 | -10.76 / -10.78 | 3.14 / 3.13 | -0.003 | -0.022 | 72.4 / 71.8 | 4.70 / 4.37 |
+| ss, 1.08 V, -40 C, bcs | 7.59 / 7.59 | 5.16 / 5.16 | -10.85 / -10.89 | 3.40 / 3.38 | -0.001 | -0.010 | 76.4 / 75.0 | 5.87 / 5.47 |
+| ss, 1.08 V, 85 C, wcs | 7.70 / 7.70 | 5.48 / 5.48 | -9.87 / -9.89 | 4.45 / 4.43 | -0.004 | -0.035 | 68.3 / 68.9 | 4.01 / 3.65 |
+| ss, 1.08 V, 85 C, bcs | 6.63 / 6.63 | 5.07 / 5.06 | -9.70 / -9.75 | 4.19 / 4.16 | -0.003 | -0.019 | 71.7 / 71.4 | 4.93 / 4.51 |
+| ss, 1.32 V, -40 C, wcs | 10.74 / 10.74 | 6.48 / 6.48 | -9.09 / -9.12 | 4.34 / 4.32 | -0.002 | -0.016 | 76.4 / 77.8 | 8.56 / 7.99 |
+| ss, 1.32 V, -40 C, bcs | 9.20 / 9.20 | 6.05 / 6.05 | -9.38 / -9.44 | 4.44 / 4.40 | -0.000 | -0.008 | 79.5 / 80.1 | 10.69 / 9.99 |
+| ss, 1.32 V, 85 C, wcs | 9.29 / 9.29 | 6.24 / 6.24 | -8.24 / -8.28 | 4.65 / 4.62 | -0.003 | -0.026 | 72.1 / 72.2 | 6.92 / 6.32 |
+| ss, 1.32 V, 85 C, bcs | 8.09 / 8.09 | 5.81 / 5.81 | -8.12 / -8.19 | 4.58 / 4.53 | -0.002 | -0.019 | 74.2 / 75.6 | 8.52 / 7.83 |
+| ff, 1.08 V, -40 C, wcs | 9.98 / 9.97 | 6.31 / 6.31 | -11.29 / -11.31 | 6.17 / 6.15 | -0.001 | -0.019 | 75.4 / 75.3 | 6.26 / 5.71 |
+| ff, 1.08 V, -40 C, bcs | 8.36 / 8.36 | 5.80 / 5.80 | -11.68 / -11.73 | 5.75 / 5.73 | -0.001 | -0.012 | 77.9 / 79.5 | 7.74 / 7.10 |
+| ff, 1.08 V, 85 C, wcs | 7.29 / 7.28 | 5.40 / 5.40 | -13.18 / -13.21 | 7.40 / 7.38 | -0.002 | -0.023 | 69.1 / 70.1 | 5.21 / 4.67 |
+| ff, 1.08 V, 85 C, bcs | 6.19 / 6.19 | 5.04 / 5.04 | -12.95 / -13.00 | 6.79 / 6.77 | -0.001 | -0.025 | 69.9 / 71.9 | 6.37 / 5.75 |
+| ff, 1.32 V, -40 C, wcs | 11.36 / 11.36 | 7.15 / 7.15 | -8.89 / -8.92 | 6.65 / 6.64 | -0.001 | -0.014 | 77.5 / 80.1 | 10.77 / 9.88 |
+| ff, 1.32 V, -40 C, bcs | 9.66 / 9.66 | 6.63 / 6.63 | -9.35 / -9.42 | 6.30 / 6.26 | -0.001 | -0.007 | 80.7 / 81.3 | 13.34 / 12.28 |
+| ff, 1.32 V, 85 C, wcs | 9.57 / 9.56 | 6.74 / 6.73 | -9.22 / -9.25 | 7.82 / 7.80 | -0.003 | -0.020 | 74.4 / 72.0 | 8.60 / 7.75 |
+| ff, 1.32 V, 85 C, bcs | 8.22 / 8.22 | 6.22 / 6.22 | -9.18 / -9.25 | 7.26 / 7.22 | -0.001 | -0.016 | 76.4 / 78.0 | 10.53 / 9.54 |
+
+Every row holds at every crossing on the extraction.  The least margins: gain
+6.19 dB at ff, 1.08 V, 85 C, bcs (ff_hot), the step 7.15 dB at ff, 1.32 V,
+-40 C, wcs (ff_cold), the low range's P1dB -13.21 dBm at ff, 1.08 V, 85 C,
+wcs, the headroom 3.13 dB at ss, 1.08 V, -40 C, wcs (ss_cold), the IRR
+68.3 dB at ss, 1.08 V, 85 C, wcs.  The low range's P1dB is the one least
+margin off a locked corner: worst-case passives lower it 0.2 dB from ff_hot's
+bcs, and it stays 0.79 dB over its row.  The least follower current is
+0.203 mA at ss_cold, and the high range's lowest P1dB -20.58 dBm at ff,
+1.08 V, 85 C, wcs, 3.4 dB above the p1db bench's first step.  Against the
+schematic the extraction lowers the headroom by 0.15 dB at ss_cold and the step
+by up to 0.12 dB, and moves the gain by less than 0.1 dB; the IRR without
+mismatch falls from 82 dB or more to 68 dB or more, with phase errors of 0.007
+to 0.035 degrees.  The tails are the one I and Q pair whose wiring differs
+(0.7%, Wiring capacitance, I against Q), and at the review's slope of about
+0.12 degrees per percent of tail capacitance that difference gives at most
+0.08 degrees, since the devices' share of each tail is the same.  No miss, so
+nothing was mended or listed.
+
+The same run's LO interface figures (design review R29 and R33; the iq bench's
+two extra transients, high range, wanted tone):
+
+| crossing | Q LO 5% larger: I / Q (dB per %) | Q LO common mode +20 mV: I / Q (dB) | Q's phase against I (deg) |
+|---|---|---|---|
+| tt, 1.08 V, -40 C, wcs | -0.0008 / +0.0283 | -0.002 / +0.025 | +0.175 |
+| tt, 1.08 V, -40 C, bcs | -0.0006 / +0.0339 | -0.001 / +0.010 | +0.093 |
+| tt, 1.08 V, 85 C, wcs | -0.0003 / +0.0356 | +0.003 / -0.093 | +0.476 |
+| tt, 1.08 V, 85 C, bcs | -0.0003 / +0.0425 | +0.002 / -0.091 | +0.261 |
+| tt, 1.32 V, -40 C, wcs | -0.0007 / +0.0364 | -0.001 / +0.017 | +0.115 |
+| tt, 1.32 V, -40 C, bcs | -0.0005 / +0.0446 | -0.001 / +0.004 | +0.054 |
+| tt, 1.32 V, 85 C, wcs | -0.0005 / +0.0457 | -0.001 / -0.017 | +0.217 |
+| tt, 1.32 V, 85 C, bcs | -0.0004 / +0.0537 | -0.000 / -0.026 | +0.117 |
+| ss, 1.08 V, -40 C, wcs | -0.0008 / +0.0221 | -0.002 / +0.043 | +0.213 |
+| ss, 1.08 V, -40 C, bcs | -0.0007 / +0.0264 | -0.002 / +0.030 | +0.127 |
+| ss, 1.08 V, 85 C, wcs | -0.0006 / +0.0304 | -0.001 / +0.012 | +0.336 |
+| ss, 1.08 V, 85 C, bcs | -0.0005 / +0.0359 | -0.001 / +0.002 | +0.209 |
+| ss, 1.32 V, -40 C, wcs | -0.0008 / +0.0291 | -0.002 / +0.031 | +0.135 |
+| ss, 1.32 V, -40 C, bcs | -0.0006 / +0.0355 | -0.001 / +0.020 | +0.073 |
+| ss, 1.32 V, 85 C, wcs | -0.0007 / +0.0381 | -0.001 / +0.008 | +0.226 |
+| ss, 1.32 V, 85 C, bcs | -0.0005 / +0.0454 | -0.001 / +0.000 | +0.136 |
+| ff, 1.08 V, -40 C, wcs | -0.0006 / +0.0319 | +0.001 / -0.020 | +0.164 |
+| ff, 1.08 V, -40 C, bcs | -0.0003 / +0.0383 | +0.001 / -0.045 | +0.069 |
+| ff, 1.08 V, 85 C, wcs | +0.0006 / +0.0327 | +0.015 / -0.598 | +1.350 |
+| ff, 1.08 V, 85 C, bcs | +0.0006 / +0.0412 | +0.012 / -0.531 | +0.753 |
+| ff, 1.32 V, -40 C, wcs | -0.0006 / +0.0407 | -0.001 / +0.000 | +0.094 |
+| ff, 1.32 V, -40 C, bcs | -0.0004 / +0.0501 | -0.001 / -0.016 | +0.027 |
+| ff, 1.32 V, 85 C, wcs | -0.0004 / +0.0495 | +0.002 / -0.089 | +0.279 |
+| ff, 1.32 V, 85 C, bcs | -0.0002 / +0.0578 | +0.001 / -0.097 | +0.135 |
+
+The Q channel's gain follows the Q LO's amplitude by 0.022 to 0.058 dB per
+percent over the crossings, and the I channel's by under 0.001 dB per percent.
+A Q LO common mode 20 mV high costs Q 0.53 to 0.60 dB and 0.75 to 1.35
+degrees at ff, 1.08 V, 85 C, and 0.1 dB or less at every other crossing.
 The crossings add no corner and no project row.
 
 ### Bench times
 
-Each run's seconds on the schematic in the CI run at d69993c, read from its run
+On the extraction, each run's seconds in the extracted CI run, read from its
+run folders by `tclsh meas/runs.tcl times`, and each run's start and end on
+one time line from `tclsh meas/runs.tcl order` (seconds from the first run's
+start; madder's and madder_iq's spec checks ran side by side with four cores
+each, madder_layout alone after them, then the faults).  The run folders were
+read on the CI machine and not kept, so the table gives each bench's range
+over its corners:
+
+| bench | runs | seconds on the extraction | on the time line (s) |
+|---|---|---|---|
+| madder_iq p1db | 5 corners | 238 (ff_hot) to 385 | four corners from 0 to 34, ff_hot 371 to 609 |
+| madder_iq offset | 20 seeds of 200 ns | 1562 in all, 78 a seed on average | 380 to 851 |
+| madder_iq mm | 20 seeds of two transients | 418 in all | 774 to 951 |
+| madder_iq iq | 5 corners of six transients | 68 to 84 | 929 to 1079 |
+| madder_iq noise | tt | 13 | near 1010 |
+| madder p1db | 5 corners | 207 to 307 | from 0 to 34 |
+| madder offset | 20 seeds of 400 ns | 2067 in all | 300 to 916 |
+| madder model | 5 corners | 135 to 150 | 842 to 1113 |
+| madder iip3 | tt | 120 | 1006 to 1126 |
+| madder mix | 5 corners | 16 to 18 | from 0 to 34 |
+| madder noise | tt | 9 | near 1010 |
+
+madder_iq's runs add up to 61 to 70 core-minutes on the extraction (the
+p1db and iq corners known only as ranges), against the 106 estimated below
+before its plan was settled: the offset's seeds run 200 ns and are settled by
+extrapolation (26 core-minutes instead of the estimate's 53), and the mismatch
+rows run their own two-transient deck (7 core-minutes, where 20 seeds of the
+six-transient iq bench would take about 25).  The whole CI on a
+clean clone took 1508 s (25.1 minutes): madder's spec check 1127 s and faults
+339 s, madder_iq's spec check 1080 s and faults 307 s, all three configurations
+SIGNOFF PASS.  That is within the specification's 30 minutes and 8 s over the
+25 minutes aimed at.  madder's spec check, on half the cores, is the critical
+path; the sum of both configurations' runs spread over eight cores would give
+about 1415 s, so the rest is the split of cores between the two.  madder's
+offset took 2067 s of runs here against 1626 s alone with eight cores (the
+same runs, more of them sharing the machine's memory bandwidth).
+
+On the schematic, each run's seconds in the CI run at d69993c, read from its run
 folders by `tclsh meas/runs.tcl times`; mismatch samples add up.
 
 | bench | corner | CI at d69993c (s) |
@@ -722,6 +945,24 @@ would add up to about 106 core-minutes, half of it in the offset's 20 seeds of
 400 ns (an estimate).  Together with madder's 58 core-minutes that is about
 21 minutes of eight cores, so the drawn madder_iq's transient plan must be
 settled with the drawing, the offset's wait on the AC coupling first.
+
+### The offset's wait
+
+Each buffer's AC coupling (Cap and Rg, about 84 ns) still drifts after the
+start-up, so madder's offset waits 400 ns for it.  madder_iq's offset deck
+runs 200 ns and meas/post_offset.tcl (argument extrapolate) takes the settled
+value of one exponential from the means m0, m1 and m2 of the last three 40 ns
+windows (72 LO periods each): with d1 = m1 - m0, d2 = m2 - m1 and r = d2 / d1,
+the value is m2 + d2 r / (1 - r); for 84 ns, r is about 0.62.  It extrapolates
+only where the decay is resolved: the second difference at least 40 times the
+windows' residue (1e-4 mV, so the residue moves the correction by a fifth of
+itself at most) and r between 0 and 1.  Elsewhere it keeps the two-window check
+of the last two 10 ns means (0.05 mV), and a correction more than four last
+steps (r above 0.8) is an error, not a figure.  The log names the path taken.
+tests/offset.test holds a known exponential, a run already settled, a tiny
+step, a case that is not settling and garbled input.  In the extracted CI run
+37 of the 40 channels were extrapolated and three took the two-window check,
+each within its 0.05 mV.
 
 ## Design failures: cause and fix
 
