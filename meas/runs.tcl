@@ -50,24 +50,34 @@ proc run_span {dir} {
     return [list $start $end]
 }
 
+# {run bench corner} of every bench run under a run folder's spec/; a mismatch
+# sample's corner reads "CORNER, samples"
+proc bench_runs {top} {
+    set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
+        [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
+    if {![llength $decks]} {
+        error "$top: no bench runs under spec/"
+    }
+    set runs {}
+    foreach deck $decks {
+        set run [file dirname $deck]
+        set corner [file tail $run]
+        if {[regexp {^(.+)_sample_\d+$} $corner -> corner]} {
+            set corner "$corner, samples"
+        }
+        lappend runs [list $run [file tail [file dirname $run]] $corner]
+    }
+    return $runs
+}
+
 # Every bench run of the given run folders on one time line, from the earliest start:
 # the order in which they ran.  A bench's mismatch samples make one line.
 proc order {args} {
     set spans {}
     foreach arg $args {
         lassign [run_arg $arg] label top
-        set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
-            [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
-        if {![llength $decks]} {
-            error "$top: no bench runs under spec/"
-        }
-        foreach deck $decks {
-            set run [file dirname $deck]
-            set bench [file tail [file dirname $run]]
-            set corner [file tail $run]
-            if {[regexp {^(.+)_sample_\d+$} $corner -> corner]} {
-                set corner "$corner, samples"
-            }
+        foreach r [bench_runs $top] {
+            lassign $r run bench corner
             lassign [run_span $run] start end
             set key [list $label $bench $corner]
             if {[dict exists $spans $key]} {
@@ -104,19 +114,8 @@ proc times {args} {
         lappend dirs $top
     }
     foreach top $dirs {
-        set decks [concat [glob -nocomplain -directory [file join $top spec] */*/run.sp] \
-            [glob -nocomplain -directory [file join $top spec] */*/command.log.cmd]]
-        if {![llength $decks]} {
-            error "$top: no bench runs under spec/"
-        }
-        foreach deck $decks {
-            set run [file dirname $deck]
-            set bench [file tail [file dirname $run]]
-            set corner [file tail $run]
-            set samples 1
-            if {[regexp {^(.+)_sample_\d+$} $corner -> corner]} {
-                set corner "$corner, samples"
-            }
+        foreach r [bench_runs $top] {
+            lassign $r run bench corner
             set key [list $bench $corner]
             if {$key ni $keys} {
                 lappend keys $key

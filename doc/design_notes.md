@@ -408,7 +408,9 @@ its own (madder_iq_ch) and placed twice, Q as drawn and I mirrored left to
 right, so the two channels are mirror images about the vertical axis through
 Mref, which is the centre of M1's row.  layout/draw.tcl holds the helpers that
 both scripts share (points, rectangles, vias, a generator device, labels); no
-region code is shared, and madder's GDS gives an empty XOR (34 layers, no
+region code is shared, so the channel's buffer side repeats the shape of
+madder's region C with its own sizes (a shared region would move madder's
+script under its fault patches, design review D2), and madder's GDS gives an empty XOR (34 layers, no
 shape) against the one drawn at 8f96f2d, before the split (`make layout` at
 both commits, compared by a scratch KLayout script, not committed).
 
