@@ -58,15 +58,19 @@ bench: layout model
 test: tools
 	tclsh tests/all.tcl
 
-# The configurations run side by side, madder_layout on one core and the others on half of
-# the cores each, so that neither's longest runs wait for the other's.
+# The configurations run side by side, madder_layout on one core and the others on a
+# quarter more than all of the cores each.  Half the cores each left cores idle: signoff
+# splits a configuration's jobs among its faults (two faults of -j 2 for madder, of which
+# one ends in 20 s), so madder's fault tail ran the model bench's five corners two at a
+# time.  With the machine shared, whichever configuration is still running takes the
+# cores that the other has left.
 CORES := $(shell nproc)
-HALF := $(shell n=$$(( $(CORES) / 2 )); echo $$(( n > 0 ? n : 1 )))
+JOBS := $(shell echo $$(( $(CORES) + $(CORES) / 4 )))
 
 check: layout model test
 	@mkdir -p build; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); rm -f build/signoff-$$n.rc; \
-	  { signoff run $$c -j $$([ $$n = madder_layout ] && echo 1 || echo $(HALF)) \
+	  { signoff run $$c -j $$([ $$n = madder_layout ] && echo 1 || echo $(JOBS)) \
 	      > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; } & \
 	done; wait; rc=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.log; \

@@ -13,8 +13,10 @@ madder_iq offset bench: each channel's untrimmed differential IF DC offset, high
 * were within 0.014 mV of a 1 us run's, seed by seed, the worst being a small step with a
 * faster part of the other sign.
 * The 400 ns run with the two-window check alone was up to 0.11 mV off, because 10 ns
-* windows hardly see a decay of 84 ns.  Each channel's file goes to its own folder (i, q)
-* under madder's name and vectors, for madder's post.
+* windows hardly see a decay of 84 ns.  The step is 40 ps: over the 20 samples at tt on the
+* extraction every seed's figure was within 0.005 mV of the same seed at 20 ps, with half
+* the steps.  Each channel's file goes to its own folder (i, q) under madder's name and
+* vectors, for madder's post.
 .include $ROOT/design/madder_iq.spice
 Vdd vdd 0 {vdd}
 Rrf rf 0 50
@@ -36,7 +38,7 @@ Xdut vdd 0 rf loip loin loqp loqn rng ifip ifin ifqp ifqn madder_iq
 .control
 shell mkdir -p i q
 save ifip ifin ifqp ifqn
-tran 20p 200n 0 20p
+tran 40p 200n 0 40p
 foreach ch i q
   let ifp = v(if{$ch}p)
   let ifn = v(if{$ch}n)
