@@ -11,7 +11,7 @@ the drawn mixer and its model, Q1 to Q5 from the review of the plan for
 the quadrature mixer, R29 to R33 from the review of the quadrature schematic
 and D1 to D4 from the review of the plan to draw it.  Figures name their run.
 "CI run" means the ``signoff run`` of ``make check`` whose table stands in the
-README (``.ci/run`` on a clean clone at commit 14f9331), where every row is
+README (``.ci/run`` on a clean clone at commit 278a803), where every row is
 judged on the extracted layout, madder_iq's included; "schematic sweep" means
 ``signoff sim build/crossings.toml mix op p1db --schematic`` over the five
 locked corners and the 24 crossings (design notes, Crossings).
@@ -350,7 +350,7 @@ record or a document is in the wrong form.
        same plan (the iq bench: four 30 ns transients at 20 ps, each from its
        own operating point), and the iq post takes out the drift that the
        mismatch seeds leave in the IF's DC (design failure 27).  With
-       madder_iq drawn and extracted CI took 1508 s (R31, D3)
+       madder_iq drawn and extracted CI took 1606 s (R31, D3)
    * - R29
      - Each channel's gain follows its LO amplitude, so the I and Q LOs'
        amplitude balance sets the IRR as much as the mismatch does
@@ -387,13 +387,15 @@ record or a document is in the wrong form.
      - madder_iq's runs estimated at about 106 core-minutes on the
        extraction, half of them the offset's 20 seeds of 400 ns
      - high
-     - The offset runs 200 ns and takes the settled value of one exponential
-       from three window means where the decay is resolved (D4); the mismatch
-       rows run their own two-transient deck (benches/iq_mm.sp)
-     - CI wall time 1508 s (25.1 minutes) in the CI run, within 30 minutes
-       and 8 s over the 25-minute aim; madder_iq's runs 61 to 70
-       core-minutes; each bench's seconds and order in the design notes
-       (The quadrature mixer, Bench times)
+     - The offset runs 200 ns at 40 ps and takes the settled value of one
+       exponential from three window means where the decay is resolved (D4);
+       the mismatch rows run their own two-transient deck (benches/iq_mm.sp)
+     - CI wall time 1606 s (26.8 minutes) in the CI run, within 30 minutes
+       and 106 s over the 25-minute aim (1508 s at 14f9331 on a faster
+       machine; 1994 s on this one before design failure 29's fix);
+       madder_iq's runs 61 to 70 core-minutes at 14f9331, the offset at
+       20 ps; each bench's seconds and order in the design notes (The
+       quadrature mixer, Bench times)
    * - R32
      - madder_iq's headroom at ss_cold may not survive the extraction
      - 3.28 dB on the schematic with estimated wire loads, against 3 dB;
@@ -441,7 +443,8 @@ record or a document is in the wrong form.
      - layout/draw.tcl holds only the geometry-free helpers (points,
        rectangles, vias, a generator device, labels), sourced by both
        scripts; madder_iq's bias leg is drawn in its own script
-     - madder's GDS at 14f9331 against the one drawn at 8f96f2d, before the
+     - madder's GDS from the layout scripts of 9d795ca (unchanged since)
+       against the one drawn at 8f96f2d, before the
        split: XOR empty (34 layers, no shape; a scratch KLayout script, not
        committed); madder's faults check in the CI run, all caught,
        with its three patches regenerated for the moved line numbers; madder's
@@ -453,12 +456,14 @@ record or a document is in the wrong form.
        runs (estimate)
      - medium
      - ``make check`` runs the configurations side by side (madder_layout
-       with one job, the others with half the cores each); madder_iq.toml's
-       rows name the longest benches first; ``tclsh meas/runs.tcl order``
-       prints the runs on one time line (tcltest runs-1.5, runs-1.6)
-     - CI wall time 1508 s; the measured order in the design notes (The
-       quadrature mixer, Bench times): madder_iq's p1db corners start
-       within 34 s, and madder's spec check, 1127 s, is the critical path
+       with one job, the others with a quarter more jobs than cores each,
+       design failure 29); madder_iq.toml's rows name the longest benches
+       first; ``tclsh meas/runs.tcl order`` prints the runs on one time line
+       (tcltest runs-1.5, runs-1.6)
+     - CI wall time 1606 s in the CI run; the measured order in the design
+       notes (The quadrature mixer, Bench times): both configurations'
+       p1db corners start within 6 s, and madder's runs, its faults 190 s
+       at the end, are the critical path
    * - D4
      - Extrapolating the offset's settled value from three window means is
        ill-conditioned when the decay is small

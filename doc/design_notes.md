@@ -4,7 +4,7 @@ The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
 every row judged on the layout's capacitance extraction at the five locked
 corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
 `.ci/run` on a clean clone at commit 205671e (2026-12-25).  The CI run at
-commit 14f9331, whose table stands in the README and the datasheet, gave
+commit 278a803, whose table stands in the README and the datasheet, gave
 madder's table the same to the last digit, with madder's runs sharing the
 machine with madder_iq's (madder_iq's Bench times).  The circuit and its layout have not
 changed since commit 98083f7, and the layout's figures below were first taken
@@ -679,26 +679,26 @@ the two tables are not seed for seed):
 
 | seed | gain error (dB) | phase error (deg) | IRR (dB) | offset I (mV) | offset Q (mV) |
 |---|---|---|---|---|---|
-| 1 | -0.0122 | -0.064 | 63.2 | +2.246 | -0.681 |
-| 2 | -0.0720 | -0.231 | 47.4 | +0.365 | -0.320 |
-| 3 | -0.0775 | -0.252 | 46.7 | -1.141 | +1.939 |
-| 4 | -0.0359 | -0.150 | 53.6 | -2.732 | +0.338 |
-| 5 | -0.0575 | -0.266 | 49.1 | +0.562 | -1.422 |
-| 6 | -0.0144 | -0.018 | 59.7 | +1.742 | -1.221 |
-| 7 | +0.0086 | +0.040 | 63.0 | -1.052 | +0.983 |
-| 8 | +0.0271 | +0.071 | 55.7 | +0.388 | +1.553 |
-| 9 | -0.0126 | -0.069 | 61.8 | +2.187 | -1.625 |
-| 10 | -0.0112 | -0.001 | 63.0 | -0.913 | +0.239 |
-| 11 | +0.0027 | +0.008 | 66.2 | -0.832 | +0.863 |
-| 12 | -0.0264 | -0.111 | 55.6 | +2.826 | +0.305 |
-| 13 | +0.0323 | +0.085 | 54.4 | +1.247 | -0.872 |
-| 14 | -0.0220 | -0.072 | 55.6 | +0.683 | -0.168 |
-| 15 | +0.0068 | -0.009 | 66.3 | -1.504 | -0.968 |
-| 16 | -0.0507 | -0.195 | 50.6 | -0.644 | +2.108 |
-| 17 | +0.0089 | -0.043 | 64.0 | -1.833 | +0.192 |
-| 18 | +0.0334 | +0.118 | 54.1 | -0.066 | +0.015 |
-| 19 | -0.0077 | -0.015 | 67.1 | +0.094 | +0.777 |
-| 20 | +0.0163 | +0.045 | 58.9 | -0.235 | -0.300 |
+| 1 | -0.0122 | -0.064 | 63.2 | +2.248 | -0.682 |
+| 2 | -0.0720 | -0.231 | 47.4 | +0.369 | -0.321 |
+| 3 | -0.0775 | -0.252 | 46.7 | -1.138 | +1.939 |
+| 4 | -0.0359 | -0.150 | 53.6 | -2.728 | +0.338 |
+| 5 | -0.0575 | -0.266 | 49.1 | +0.565 | -1.421 |
+| 6 | -0.0144 | -0.018 | 59.7 | +1.746 | -1.222 |
+| 7 | +0.0086 | +0.040 | 63.0 | -1.050 | +0.983 |
+| 8 | +0.0271 | +0.071 | 55.7 | +0.390 | +1.552 |
+| 9 | -0.0126 | -0.069 | 61.8 | +2.190 | -1.625 |
+| 10 | -0.0112 | -0.001 | 63.0 | -0.909 | +0.239 |
+| 11 | +0.0027 | +0.008 | 66.2 | -0.827 | +0.862 |
+| 12 | -0.0264 | -0.111 | 55.6 | +2.829 | +0.305 |
+| 13 | +0.0323 | +0.085 | 54.4 | +1.250 | -0.872 |
+| 14 | -0.0220 | -0.072 | 55.6 | +0.685 | -0.169 |
+| 15 | +0.0068 | -0.009 | 66.3 | -1.499 | -0.968 |
+| 16 | -0.0507 | -0.195 | 50.6 | -0.640 | +2.107 |
+| 17 | +0.0089 | -0.043 | 64.0 | -1.829 | +0.191 |
+| 18 | +0.0334 | +0.118 | 54.1 | -0.063 | +0.014 |
+| 19 | -0.0077 | -0.015 | 67.1 | +0.097 | +0.777 |
+| 20 | +0.0163 | +0.045 | 58.9 | -0.232 | -0.301 |
 
 Mean plus and minus three sigma: gain error -0.111 to 0.084 dB (sigma
 0.033 dB), phase error -0.396 to 0.283 degrees (sigma 0.113 degrees), against
@@ -883,42 +883,56 @@ The crossings add no corner and no project row.
 
 ### Bench times
 
-On the extraction, each run's seconds in the extracted CI run, read from its
-run folders by `tclsh meas/runs.tcl times`, and each run's start and end on
-one time line from `tclsh meas/runs.tcl order` (seconds from the first run's
-start; madder's and madder_iq's spec checks ran side by side with four cores
-each, madder_layout alone after them, then the faults).  The run folders were
-read on the CI machine and not kept, so the table gives each bench's range
-over its corners:
+On the extraction, each run's seconds in the extracted CI run (278a803), read
+from its run folders by `tclsh meas/runs.tcl times`, and each run's start and
+end on one time line from `tclsh meas/runs.tcl order` (seconds from the first
+run's start).  madder's and madder_iq's spec checks ran side by side with ten
+jobs each on eight cores, and madder_layout with one, so up to 21 runs shared
+the cores and each run's seconds are about 2.5 times its seconds on a core of
+its own; mismatch samples add up.
 
-| bench | runs | seconds on the extraction | on the time line (s) |
-|---|---|---|---|
-| madder_iq p1db | 5 corners | 238 (ff_hot) to 385 | four corners from 0 to 34, ff_hot 371 to 609 |
-| madder_iq offset | 20 seeds of 200 ns | 1562 in all, 78 a seed on average | 380 to 851 |
-| madder_iq mm | 20 seeds of two transients | 418 in all | 774 to 951 |
-| madder_iq iq | 5 corners of six transients | 68 to 84 | 929 to 1079 |
-| madder_iq noise | tt | 13 | near 1010 |
-| madder p1db | 5 corners | 207 to 307 | from 0 to 34 |
-| madder offset | 20 seeds of 400 ns | 2067 in all | 300 to 916 |
-| madder model | 5 corners | 135 to 150 | 842 to 1113 |
-| madder iip3 | tt | 120 | 1006 to 1126 |
-| madder mix | 5 corners | 16 to 18 | from 0 to 34 |
-| madder noise | tt | 9 | near 1010 |
+| bench | corner | madder (s) | madder_iq (s) | on the time line (s) |
+|---|---|---|---|---|
+| iip3 | tt | 241 | not run | madder 1118 to 1359 |
+| iq | ff_cold | not run | 214 | 810 to 1024 |
+| iq | ff_hot | not run | 208 | 820 to 1028 |
+| iq | ss_cold | not run | 219 | 805 to 1024 |
+| iq | ss_hot | not run | 192 | 806 to 998 |
+| iq | tt | not run | 210 | 781 to 991 |
+| mix | each corner | 50 to 60 | not run | 0 to 60 |
+| mm | tt, samples | not run | 1275 (20 runs) | 547 to 832 |
+| model | each corner | 253 to 286 | not run | 1063 to 1358 |
+| noise | tt | 15 | 49 | madder 1103 to 1118, madder_iq 832 to 881 |
+| offset | tt, samples | 6407 (20 runs) | 2775 (20 runs) | madder 50 to 1258, madder_iq 6 to 577 |
+| p1db | ff_cold | 1037 | 1175 | from 0 to 5 |
+| p1db | ff_hot | 665 | 767 | from 0 to 6 |
+| p1db | ss_cold | 1024 | 1177 | from 0 to 5 |
+| p1db | ss_hot | 1072 | 1203 | from 0 to 5 |
+| p1db | tt | 1005 | 1178 | from 0 to 5 |
 
-madder_iq's runs add up to 61 to 70 core-minutes on the extraction (the
-p1db and iq corners known only as ranges), against the 106 estimated below
-before its plan was settled: the offset's seeds run 200 ns and are settled by
-extrapolation (26 core-minutes instead of the estimate's 53), and the mismatch
-rows run their own two-transient deck (7 core-minutes, where 20 seeds of the
-six-transient iq bench would take about 25).  The whole CI on a
-clean clone took 1508 s (25.1 minutes): madder's spec check 1127 s and faults
-339 s, madder_iq's spec check 1080 s and faults 307 s, all three configurations
-SIGNOFF PASS.  That is within the specification's 30 minutes and 8 s over the
-25 minutes aimed at.  madder's spec check, on half the cores, is the critical
-path; the sum of both configurations' runs spread over eight cores would give
-about 1415 s, so the rest is the split of cores between the two.  madder's
-offset took 2067 s of runs here against 1626 s alone with eight cores (the
-same runs, more of them sharing the machine's memory bandwidth).
+The whole CI on a clean clone took 1606 s (26.8 minutes): madder's spec check
+1362 s and faults 190 s, madder_iq's spec check 1210 s and faults 227 s,
+madder_layout's spec check 276 s, all three configurations SIGNOFF PASS.  That
+is within the specification's 30 minutes and 106 s over the 25 minutes aimed at.
+The same plan at 14f9331, with half the cores for each of the two
+configurations, took 1508 s on a clean clone in the previous run and 1994 s at
+5e9f862 (the same circuit and benches) on this machine, whose runs took 1.3
+to 1.6 times as long (design failure 29).  A processor-sharing model of the runs
+(each run's work from the 5e9f862 folders, not committed) puts the floor of the
+present work near 1480 s on this machine: madder's runs, about 6,250
+core-seconds, are the longest share, and their offset's 20 samples of 400 ns
+stay as they are so that madder's figures do not move.
+
+In the run at 14f9331, with four jobs each, the bench times on the extraction
+were, per run: madder_iq p1db 238 (ff_hot) to 385 s, iq 68 to 84 s, offset
+1562 s for 20 samples at 20 ps, mm 418 s, noise 13 s; madder p1db 207 to 307 s,
+offset 2067 s, model 135 to 150 s, iip3 120 s, mix 16 to 18 s, noise 9 s.
+madder_iq's runs then added up to 61 to 70 core-minutes, against the 106
+estimated below before its plan was settled: the offset's samples run 200 ns
+and are settled by extrapolation, and the mismatch rows run their own
+two-transient deck (7 core-minutes, where 20 samples of the six-transient iq
+bench would take about 25).  The offset now steps at 40 ps (The offset's
+wait), 42 s a sample eight at a time on an otherwise idle machine.
 
 On the schematic, each run's seconds in the CI run at d69993c, read from its run
 folders by `tclsh meas/runs.tcl times`; mismatch samples add up.
@@ -964,7 +978,12 @@ steps (r above 0.8) is an error, not a figure.  The log names the path taken.
 tests/offset.test holds a known exponential, a run already settled, a tiny
 step, a case that is not settling and garbled input.  In the extracted CI run
 37 of the 40 channels were extrapolated and three took the two-window check,
-each within its 0.05 mV.
+each within its 0.05 mV.  The deck steps at 40 ps: over the 20 samples at tt on
+the extraction (`signoff sim` of a scratch copy of the configuration whose
+offset deck stepped at 40 ps, against the run folders of the CI run at
+5e9f862 at 20 ps) every channel's figure moved by 0.005 mV or less, the same
+three channels took the two-window check, and the rows' mean plus and minus
+three sigma moved by 0.005 mV or less.
 
 ## Design failures: cause and fix
 
@@ -1309,6 +1328,21 @@ attempt's change named in the entry).
     did not move.  Fix: the coupling back at 2 pF, RL 1.1 times two of
     madder's, Rs 29.4 ohm and R2 13.7 kohm (The quadrature mixer, From the
     first cut to the channel as built): 3.28 dB.
+29. **CI took 1994 s, over the 30 minutes** (`.ci/run` on a clean clone at
+    5e9f862, all three configurations SIGNOFF PASS).  The same plan had taken
+    1508 s at 14f9331; on this machine every run took 1.3 to 1.6 times as
+    long (madder's p1db at tt 402 s against 247 s), and the plan left cores
+    idle.  Each configuration had half the cores, and signoff splits a
+    configuration's jobs among its faults: madder's two faults got two jobs
+    each, one of them ended in 20 s, and the other ran the model bench's five
+    corners two at a time, 514 s at the end of the run with six cores idle;
+    madder_iq's three faults got one job each.  Fix: `make check` gives
+    madder and madder_iq a quarter more jobs than cores each (ten on eight),
+    so that the configuration still running takes the cores that the other
+    leaves, and madder_iq's offset steps at 40 ps (The offset's wait).  CI at
+    278a803 on the same machine: 1606 s, madder's faults 190 s, madder_iq's
+    227 s, madder's and madder_iq's tables the same but for madder_iq's offset
+    rows (0.005 mV or less).
 
 ## The gain chain, per corner (hand table)
 
