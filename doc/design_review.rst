@@ -11,7 +11,7 @@ the drawn mixer and its model, Q1 to Q5 from the review of the plan for
 the quadrature mixer, R29 to R33 from the review of the quadrature schematic
 and D1 to D4 from the review of the plan to draw it.  Figures name their run.
 "CI run" means the ``signoff run`` of ``make check`` whose table stands in the
-README (``.ci/run`` on a clean clone at commit 278a803), where every row is
+README (``.ci/run`` on a clean clone at commit 718d0e4), where every row is
 judged on the extracted layout, madder_iq's included; "schematic sweep" means
 ``signoff sim build/crossings.toml mix op p1db --schematic`` over the five
 locked corners and the 24 crossings (design notes, Crossings).
@@ -350,7 +350,8 @@ record or a document is in the wrong form.
        same plan (the iq bench: four 30 ns transients at 20 ps, each from its
        own operating point), and the iq post takes out the drift that the
        mismatch seeds leave in the IF's DC (design failure 27).  With
-       madder_iq drawn and extracted CI took 1606 s (R31, D3)
+       madder_iq drawn and extracted CI took 1267 s (1606 s at 278a803 on
+       a slower machine; R31, D3)
    * - R29
      - Each channel's gain follows its LO amplitude, so the I and Q LOs'
        amplitude balance sets the IRR as much as the mismatch does
@@ -390,9 +391,10 @@ record or a document is in the wrong form.
      - The offset runs 200 ns at 40 ps and takes the settled value of one
        exponential from three window means where the decay is resolved (D4);
        the mismatch rows run their own two-transient deck (benches/iq_mm.sp)
-     - CI wall time 1606 s (26.8 minutes) in the CI run, within 30 minutes
-       and 106 s over the 25-minute aim (1508 s at 14f9331 on a faster
-       machine; 1994 s on this one before design failure 29's fix);
+     - CI wall time 1267 s (21.1 minutes) in the CI run; 1606 s at 278a803
+       with the same code on a slower machine, within 30 minutes and 106 s
+       over the 25-minute aim (1508 s at 14f9331; 1994 s at 5e9f862 before
+       design failure 29's fix);
        madder_iq's runs 61 to 70 core-minutes at 14f9331, the offset at
        20 ps; each bench's seconds and order in the design notes (The
        quadrature mixer, Bench times)
@@ -460,7 +462,7 @@ record or a document is in the wrong form.
        design failure 29); madder_iq.toml's rows name the longest benches
        first; ``tclsh meas/runs.tcl order`` prints the runs on one time line
        (tcltest runs-1.5, runs-1.6)
-     - CI wall time 1606 s in the CI run; the measured order in the design
+     - CI wall time 1267 s in the CI run (1606 s at 278a803); the measured order in the design
        notes (The quadrature mixer, Bench times): both configurations'
        p1db corners start within 6 s, and madder's runs, its faults 190 s
        at the end, are the critical path

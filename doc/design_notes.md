@@ -4,7 +4,7 @@ The mixer as drawn: the circuit of design/, laid out by layout/madder.tcl, with
 every row judged on the layout's capacitance extraction at the five locked
 corners.  "The CI run" below is the `signoff run signoff/madder.toml` of
 `.ci/run` on a clean clone at commit 205671e (2026-12-25).  The CI run at
-commit 278a803, whose table stands in the README and the datasheet, gave
+commit 718d0e4, whose table stands in the README and the datasheet, gave
 madder's table the same to the last digit, with madder's runs sharing the
 machine with madder_iq's (madder_iq's Bench times).  The circuit and its layout have not
 changed since commit 98083f7, and the layout's figures below were first taken
@@ -914,6 +914,12 @@ The whole CI on a clean clone took 1606 s (26.8 minutes): madder's spec check
 1362 s and faults 190 s, madder_iq's spec check 1210 s and faults 227 s,
 madder_layout's spec check 276 s, all three configurations SIGNOFF PASS.  That
 is within the specification's 30 minutes and 106 s over the 25 minutes aimed at.
+The CI run at 718d0e4 (the same code, a change to signoff/pending and the
+documents only) took 1267 s (21.1 minutes) on a clean clone with ../shared
+beside it and an empty HOME: madder's spec check 1069 s and faults 133 s,
+madder_iq's 969 s and 149 s, the last spec run ending at 1066 s, both tables
+the same to the last digit as at 278a803.  The two runs' difference is the
+machine's speed, not the plan.
 The same plan at 14f9331, with half the cores for each of the two
 configurations, took 1508 s on a clean clone in the previous run and 1994 s at
 5e9f862 (the same circuit and benches) on this machine, whose runs took 1.3
