@@ -1,4 +1,4 @@
-madder noise bench: single-sideband noise figure, high range (an estimate)
+madder noise bench: noise figure referred to M1's gate, high range (an estimate)
 * ngspice has no periodic noise analysis.  The LO is frozen at 16 phases of one period,
 * lop = 0.95 + 0.15 sin(2 pi k/16) and lon = 0.95 - 0.15 sin(2 pi k/16), k = 0 to 15, as DC
 * values through the same 50 ohm a side (both steered states and the crossings), and .noise

@@ -1,4 +1,4 @@
-madder_iq noise bench: each channel's single-sideband noise figure, high range (an estimate)
+madder_iq noise bench: each channel's noise figure referred to M1's gate, high range (an estimate)
 * As madder's noise bench: ngspice has no periodic noise analysis, so the LO is frozen at
 * 16 phases of one period as DC values through the same 50 ohm a side, the I LO at
 * 0.95 +- 0.15 sin(2 pi k/16) and the Q LO a quarter period later at

@@ -8,8 +8,9 @@ first circuit, R16 to R20 from the review of the plan for the layout and the
 model (madder-downmix: design review of the plan, its three tables), S1 is
 case 1 of the second review of the plan, R21 to R26 come from the review of
 the drawn mixer and its model, Q1 to Q5 from the review of the plan for
-the quadrature mixer, R29 to R33 from the review of the quadrature schematic
-and D1 to D4 from the review of the plan to draw it.  Figures name their run.
+the quadrature mixer, R29 to R33 from the review of the quadrature schematic,
+D1 to D4 from the review of the plan to draw it and N1 from a review of the
+noise figure's reference.  Figures name their run.
 "CI run" means the ``signoff run`` of ``make check`` whose table stands in the
 README (``.ci/run`` on a clean clone at commit 718d0e4), where every row is
 judged on the extracted layout, madder_iq's included; "schematic sweep" means
@@ -481,3 +482,10 @@ record or a document is in the wrong form.
        settled, a tiny step, a decay that does not settle, garbled input);
        in the CI run 37 of madder_iq's 40 offset channels extrapolated and
        three took the two-window check
+   * - N1
+     - The noise figure is referred to M1's gate, not the 50 ohm source
+     - tt: it leaves out the input network's loss and the image band's source
+       noise
+     - low
+     - Documents name it gate-referred (datasheet, Noise)
+     - none; the post is unchanged

@@ -1,4 +1,4 @@
-# post_noise.tcl: single-sideband noise figure, an ESTIMATE.
+# post_noise.tcl: noise figure referred to M1's gate, an ESTIMATE (datasheet, Noise).
 #
 # ngspice has no periodic noise analysis.  The bench freezes the LO at 16
 # phases of one period and runs .noise at 100 MHz at each; this script averages

@@ -629,8 +629,8 @@ not traced: the extracted netlist carries RL, R2 and Rg at their drawn sizes
 (read in it), so the difference lies in the devices' extracted diffusions or
 the wiring, and no run separated the two.  The least follower
 current is 0.203 mA at ss_cold, the least tail voltage 0.344 V at ss_cold and
-the lower channel's common mode 0.703 V at ff_hot.  The noise figure estimate
-at tt is 7.85 dB (I) and 7.83 dB (Q).
+the lower channel's common mode 0.703 V at ff_hot.  The gate-referred noise
+figure estimate at tt is 7.85 dB (I) and 7.83 dB (Q).
 
 The LO interface (design review R29 and R33), the same run, high range, wanted
 tone: each channel's gain change for the Q LO 5% larger than the I LO, per
@@ -663,10 +663,10 @@ On the schematic, with the estimated loads, from the schematic CI run:
 
 Power is a row at tt only.  Without mismatch the two channels agree within
 0.002 dB and 0.01 degrees at every corner, so the IRR of 82 dB or more is set by
-the DFT's and the integration's residue, not by the circuit.  The noise figure
-estimate at tt is 7.93 dB (I) and 7.92 dB (Q), against madder's 7.05 dB
-extracted, because each channel's half of M1 and its load carry their own
-noise into half the conversion current.
+the DFT's and the integration's residue, not by the circuit.  The gate-referred
+noise figure estimate at tt is 7.93 dB (I) and 7.92 dB (Q), against madder's
+7.05 dB extracted, because each channel's half of M1 and its load carry their
+own noise into half the conversion current.
 
 ### Mismatch
 
@@ -1428,8 +1428,9 @@ Figures from the CI run, on the extraction.
   noise averaged and referred through the gain of a transient in the same deck,
   design review R7).
   The source noise is taken as that of the 50 ohm source at M1's gate: the input
-  is not matched (a high-impedance gate behind Cc), so this is a noise figure
-  against a 50 ohm source driving an unmatched input.
+  is not matched (a high-impedance gate behind Cc), so the figure leaves out
+  the input network's loss at 1.9 GHz and the image band's source noise, and
+  reads lower than the noise figure against the 50 ohm source.
 - IIP3, low range: two tones of -25 dBm each, third-order products at -50.0 dBc, iip3_dbm 0.01 dBm (Pin + |IM3|/2).
   -25 dBm lies about 16 dB under the low range's P1dB at tt.  The single level
   was checked on the extraction at -30 and -20 dBm (the iip3 deck in a scratch
